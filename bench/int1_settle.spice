@@ -1,0 +1,88 @@
+* First integrator settling
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../spice/clockgen.spice
+.include ../spice/bias.spice
+.include ../spice/ota.spice
+.include ../spice/cmfb.spice
+.include ../spice/sc1.spice
+.include ../spice/sc2.spice
+.include ../spice/integ1.spice
+.include ../spice/integ2.spice
+
+.param vdd=1.2
+.param tclk=3.90625u
+
+* supplies ramped in 50 ns with reset high, as at power-up
+VDDA vdda 0 pwl(0 0 50n {vdd})
+VDDD vddd 0 pwl(0 0 50n {vdd})
+
+* full-scale input X = +0.4 V through 1 kOhm per side
+VIP vinp_source 0 0.8
+VIN vinn_source 0 0.4
+RIP vinp_source vinp 1k
+RIN vinn_source vinn 1k
+
+* reference: 10 ohm and 100 nF per pin
+VRP vrefp_source 0 0.8
+VRN vrefn_source 0 0.4
+RRP vrefp_source vrefp 10
+RRN vrefn_source vrefn 10
+CRP vrefp 0 100n
+CRN vrefn 0 100n
+
+* bias current from its own supply
+IBIAS 0 ibias 5u
+
+* clock and reset for four clocks through 1 kOhm with 0.5 ns edges
+VCLK clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
+VRST rst_source 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk+0.5n} 0)
+RCLK clk_source clk 1k
+RRST rst_source rst_in 1k
+
+* code 0: every unit to the negative reference, as the logic drives it
+VSELP selp 0 0
+VSELN seln 0 {vdd}
+
+* clock phases, reset drivers and bias as in the modulator
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
+XRSTB rstb rst_in vddd 0 sg13g2_inv_2
+XRST rst rstb vddd 0 sg13g2_inv_2
+XBIAS ibias ib1 ib2 vcmo vcmi vcml vbcm vdda 0 bias
+
+* first integrator, loaded by the second
+XI1 vinp vinn vrefp vrefn vcmi vcmo vbcm ib1 v1p v1n
++ selp selp selp selp selp selp selp seln seln seln seln seln seln seln
++ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdda vddd 0 integ1
+XI2 v1p v1n vrefp vrefn vcmi vcmo vbcm ib2 v2p v2n
++ selp selp selp selp selp selp selp seln seln seln seln seln seln seln
++ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdda vddd 0 integ2
+
+.save v(v1p) v(v1n) v(p2) v(vdda)
+.tran 5n {5*tclk} 0 20n uic
+
+.control
+run
+
+* first integration phase after reset: V1 steps by g1 x 0.8 V = 0.4 V
+let tclk = 3.90625e-6
+let half = 0.5*v(vdda)[0]
+let v1 = v(v1p) - v(v1n)
+let t_begin = 4.5*tclk - 50e-9
+let t_final = 5*tclk - 30e-9
+meas tran t_p2 when v(p2)=$&half rise=1 from=$&t_begin
+meas tran v1_start find v1 at=$&t_begin
+meas tran v1_final find v1 at=$&t_final
+let error = abs(v1 - v1_final)
+let band = 1e-3*0.4
+meas tran t_last when error=$&band fall=last from=$&t_p2 to=$&t_final
+let t_settle_us = (t_last - t_p2)*1e6
+let v1_step_v = v1_final - v1_start
+echo "v1_step_v = $&v1_step_v"
+echo "t_settle_us = $&t_settle_us"
+.endc
+
+.end

@@ -1,0 +1,56 @@
+* Recovery from reset and from overload
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../spice/sdm.spice
+
+.param vdd=1.2
+.param tclk=3.90625u
+
+* reset for four clocks at 0 V, then 0.5 V overload from clock 24 to 36, then 0.25 V
+.param t_over={24*tclk+tclk/4} t_back={36*tclk+tclk/4}
+VIP vinp_source 0 pwl(0 0.6 {t_over} 0.6 {t_over+0.5n} 0.85 {t_back} 0.85 {t_back+0.5n} 0.725)
+VIN vinn_source 0 pwl(0 0.6 {t_over} 0.6 {t_over+0.5n} 0.35 {t_back} 0.35 {t_back+0.5n} 0.475)
+VRST rst_source 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk+0.5n} 0)
+.include sdm_fixture.spice
+
+.save v(vdda) v(code) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.tran 20n {72*tclk} 0 100n uic
+
+.control
+run
+
+* integrator states at the end of each sampling phase, against the ideal loop's peaks
+let tclk = 3.90625e-6
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+let v1_limit = 0.41
+let v2_limit = 0.48
+
+* last clock outside the envelope after reset release, and after the input's return
+let last_reset = 4
+let last_overload = 36
+let k = 4
+while k lt 72
+  let t = k*tclk + 0.5*tclk - 30e-9
+  meas tran state1 find v1 at=$&t
+  meas tran state2 find v2 at=$&t
+  if (abs(state1) gt v1_limit) or (abs(state2) gt v2_limit)
+    if k lt 24
+      let last_reset = k + 1
+    end
+    if k ge 36
+      let last_overload = k + 1
+    end
+  end
+  let k = k + 1
+end
+let reset_clocks = last_reset - 4
+let overload_clocks = last_overload - 36
+echo "reset_clocks = $&reset_clocks"
+echo "overload_clocks = $&overload_clocks"
+.endc
+
+.end

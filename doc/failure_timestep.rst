@@ -1,0 +1,22 @@
+Timestep too small at clock edges
+=================================
+
+Runs of the whole modulator stopped with "timestep too small" about 0.6 ns after a clock edge,
+when the first clock inverter switches and p1 or p2 falls. The node named was ``vinp``, an inner
+node of a delay cell, or none ("cause unrecorded") once the logic bridges were in the deck. A
+bench with only ``sc1`` and ``clockgen`` stopped at the same place in two seconds, so it served to
+sort the causes:
+
+- With ideal clock phases, or with the clock pin driven by edges of 0.5 ns or of 10 ns, the bench
+  ran through. With 2 ns edges through 1 kOhm it stopped.
+- Trapezoidal integration at reltol 1e-3 and 2e-4, and Gear at 1e-3 with 2 ns edges, stopped
+  somewhere in the first 60 clocks of the modulator. Gmin, rshunt, KLU and a looser vntol did not
+  help.
+- The comparator outputs pass through the adc_bridge models into the logic. With one threshold at
+  half the supply, a slow edge can cross it back and forth during the Newton iterations.
+
+The fix is in three parts. The benches drive CLK and RST through 1 kOhm with 0.5 ns edges, still
+real edges for an on-chip clock. The input bridges of the logic have hysteresis (0.3 and 0.7 of
+the supply), and d_cosim keeps an input's last level while it lies between them. Every bench
+runs with Gear integration at reltol 1e-3, and ``xtrtol=7`` keeps trtol at 7, because ngspice
+otherwise drops it to 1 when a deck holds XSPICE bridges.

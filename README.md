@@ -1,0 +1,65 @@
+# Orcavel
+
+Orcavel is a second-order, 3-bit switched-capacitor delta-sigma modulator in IHP SG13G2 for the
+digital diagnostics monitor of an optical-transceiver chip. It converts slow signals (temperature,
+supply, laser bias, optical power) in a 5 kHz band at a 256 kHz clock from 1.2 V. Data weighted
+averaging (DWA) on chip rotates the seven feedback DAC units, so their mismatch is shaped to first
+order instead of entering at the input.
+
+## Block diagram
+
+```
+ VINP/VINN -1k-> [sc1: 7+7 units, Ci1] -> [ota + cmfb] -- V1 --> [sc2 + ota + cmfb] -- V2 --+
+                   ^ selp/seln[6:0]                               ^                         |
+                   |                                              |                         v
+                 (p2d gating) <------- sel ----- [DWA logic, d_cosim] <-- thp/thn[6:0] -- [quantizer:
+                                                   | pointer, DOUT[2:0]                  ladder + 7 comparators]
+ CLK -> [clockgen] -> p1 p1d p2 p2d lat and complements to every switch, latch and the logic
+ IBIAS -> [bias] -> OTA currents, VCMO, VCMI, VCML, vbcm
+```
+
+The loop is a cascade of delaying integrators with distributed feedback, NTF = (1 - z^-1)^2.
+Each integrator samples on its own seven units per side, which also carry the DAC charge. Full
+scale is +-0.4 V differential and one LSB is 0.8/7 V, so the ideal mean code is 3.5 + vin/LSB.
+
+## Ports of `sdm`
+
+| port | direction | level | use |
+|---|---|---|---|
+| VINP, VINN | in | 0.6 V common mode | differential input, +-0.4 V full scale |
+| VREFP, VREFN | in | 0.8 V, 0.4 V | reference, from a low-impedance source |
+| IBIAS | in | 5 uA into the pin | bias current |
+| CLK | in | VDDD | 256 kHz clock, high in phase 1 |
+| RST | in | VDDD | reset, high for 4 clocks or more at start-up |
+| DWA_EN | in | VDDD | 1: DWA, 0: fixed selection |
+| DOUT0..DOUT2 | out | VDDD | output code 0 to 7, new after each falling edge of p2d |
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V | analog and digital supplies, ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+You need the kit under `PDK_ROOT` (ihp-sg13g2), ngspice 45 with XSPICE and OSDI, Verilator,
+Tcl, Python 3 with pytest, and `signoff`, the project's sign-off command. `signoff` judges the
+benches against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the DWA logic for ngspice's d_cosim (`build/dwa_cosim.so`) |
+| `make sim` | runs the DC-tracking bench at the typical corner and prints the mean codes |
+| `make test` | runs `signoff run signoff/orcavel.toml`, the tests, and prints the open items |
+| `signoff sim signoff/orcavel.toml BENCH --corner tt` | runs one bench while you design |
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `spice/` | one cell a file; leaves `ota cmfb sc1 sc2 comparator ladder clockgen bias`, parents `integ1 integ2 quantizer sdm` |
+| `bench/` | ngspice benches |
+| `rtl/` | DWA logic and its d_cosim wrapper |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | tests of the project's own measurements, planted faults |
+| `doc/` | design review, notes on design failures |
