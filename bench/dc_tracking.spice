@@ -41,6 +41,9 @@ BSPAN span 0 v=v(vrefp)-v(vrefn)
 run
 
 .include dwa_order.spice
+
+* stop here, because batch mode would otherwise run the netlist's transient again
+quit
 .endc
 
 .end

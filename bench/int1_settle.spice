@@ -83,6 +83,9 @@ let t_settle_us = (t_last - t_p2)*1e6
 let v1_step_v = v1_final - v1_start
 echo "v1_step_v = $&v1_step_v"
 echo "t_settle_us = $&t_settle_us"
+
+* stop here, because batch mode would otherwise run the netlist's transient again
+quit
 .endc
 
 .end

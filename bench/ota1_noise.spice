@@ -14,11 +14,11 @@
 .param vin={0.4/7}
 .option method=gear reltol=1e-4
 
-* supplies
+* Supply the circuit
 VDDA vdda 0 {vdd}
 VHIGH high 0 {vdd}
 
-* reference: 10 ohm and 100 nF per pin
+* Drive the reference through 10 ohm and 100 nF per pin
 VRP vrefp_source 0 0.8
 VRN vrefn_source 0 0.4
 RRP vrefp_source vrefp 10
@@ -26,21 +26,21 @@ RRN vrefn_source vrefn 10
 CRP vrefp 0 100n
 CRN vrefn 0 100n
 
-* input through 1 kOhm per side
+* Feed the input through 1 kOhm per side
 VIP vinp_source 0 {0.6+vin/2}
 VIN vinn_source 0 {0.6-vin/2}
 RIP vinp_source vinp 1k
 RIN vinn_source vinn 1k
 
-* second-stage summing nodes and outputs at their nominal levels
+* Hold the second stage's summing nodes and outputs at their nominal levels
 VSUM2 sum2 0 {vdd/4}
 VOUT2 out2 0 {vdd/2}
 
-* unit selection 0-3 positive, 4-6 negative; no reset
+* Select units 0-3 positive and 4-6 negative, with no reset
 VSEL selected 0 {vdd}
 VRST rstb 0 {vdd}
 
-* first integrator frozen in p2, second-stage units as its load
+* Freeze the first integrator in p2 with the second stage's units as its load
 IBIAS 0 ibias 5u
 XB ibias ib1 vdda vcmo vcmi vcml vbcm vdda 0 bias
 XSC vinp vinn vrefp vrefn vcmi sump sumn outp outn
@@ -52,12 +52,12 @@ XL outp outn vrefp vrefn vcmi sum2 sum2 out2 out2
 + selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
 + 0 high 0 high high 0 high 0 0 rstb vdda 0 sc2
 
-* input-referred noise source in series with the OTA's positive input
+* Put the noise analysis input in series with the OTA's positive input
 VNOISE amp_inp sumn dc 0 ac 0
 
-* DC paths for the frozen state, whose summing nodes and cmc see only capacitors. Servos
-* hold the output common mode at VCMO, the differential output at zero and the summing
-* nodes at VCMI, through noiseless resistors far above the loop impedances in band.
+* Servo the operating point, because the summing nodes and cmc see only capacitors at
+* DC. The output common mode goes to VCMO, the differential output to zero and the
+* summing nodes to VCMI, through noiseless resistors far above the loop impedances.
 BC cmc_set 0 v=v(vbcm)+10*((v(outp)+v(outn))/2-v(vcmo))
 RC cmc_set cmc 100meg noisy=0
 BSP sump_set 0 v=v(vcmi)+0.1*(v(outp)-v(outn))
@@ -65,12 +65,12 @@ BSN sumn_set 0 v=v(vcmi)-0.1*(v(outp)-v(outn))
 RSP sump_set sump 10meg noisy=0
 RSN sumn_set sumn 10meg noisy=0
 
-* kit resistor and capacitor whose kT/C shows that rppd makes noise
+* Check that rppd makes noise, by the kT/C of a kit resistor and capacitor
 VRCHECK rcheck_in 0 dc 0 ac 1
 XRCHECK rcheck_in rcheck 0 rppd w=2u l=38u
 XCCHECK rcheck 0 cap_cmim w=25u l=25u
 
-* temperature for kT
+* Read the temperature for kT
 BTEMP temperature 0 v=temper
 
 .control
@@ -82,18 +82,21 @@ set kt = "$&kt"
 set outcm = "$&outcm"
 
 echo "ota1_noise: kT/C of the rppd check"
+ac lin 1 1meg 1meg
+let ccheck = abs(i(VRCHECK))/(2*pi*1e6)
+set ccheck = "$&ccheck"
 noise v(rcheck) VRCHECK dec 20 1k 10g
 setplot noise1
 let rcheck_v2 = integ(onoise_spectrum^2)
 let last = length(frequency)-1
-let ktc_ratio = rcheck_v2[last]/($kt/0.94e-12)
+let ktc_ratio = rcheck_v2[last]/($kt/$ccheck)
 set ktc_ratio = "$&ktc_ratio"
 
 echo "ota1_noise: sampling-capacitor noise from 4 Hz"
 noise v(xsc.topn,xsc.topp) VNOISE dec 20 4 1g 1
 setplot noise3
 
-* add up the OTA's own devices, flicker apart
+* Add up the OTA's own devices, flicker apart
 let total = 0*frequency
 let flicker = 0*frequency
 set pmos_devices = ( xmb xmt xmsp xmsn xmip xmin xmdp xmdn xmbtp xmbfp xmbrp xmbtn xmbfn xmbrn xmla xmpb )
@@ -112,11 +115,12 @@ foreach device $nmos_devices
 end
 let thermal = total-flicker
 
-* Both figures are referred 1:1 to the modulator input. Flicker: at low frequency the
-* summing-node voltage adds to the sampled input in each charge transfer, so it is
-* integrated from 4 Hz to 5 kHz. Thermal: the noise the summing nodes hold at the end
-* of p2 is what the integrating capacitors keep; it is sampled, spread evenly up to
-* fs/2, and 1/OSR of it (OSR 25.6) falls in band.
+* Both figures are the OTA's own noise on the sampling capacitors' top plates, which
+* follow the summing nodes through the p2 switches, referred 1:1 to the modulator
+* input. Flicker: at low frequency this voltage adds to the sampled input in each
+* charge transfer, so it is integrated from 4 Hz to 5 kHz. Thermal: the capacitors hold
+* it at the end of p2, so it is sampled and spread evenly up to fs/2, and 1/OSR of it
+* (OSR 25.6) falls in band.
 let band = frequency le 5e3
 let flicker_v2 = integ(flicker*band)
 let thermal_v2 = integ(thermal)

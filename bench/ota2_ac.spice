@@ -18,12 +18,12 @@
 .param state=2 cmtarget={vdd/2} cmcguess=0.3
 .option method=gear reltol=1e-4
 
-* supplies, the clocked OTA and bias on their own sources for power
+* Supply the clocked OTA and bias from their own sources for power
 VDDA vdda 0 {vdd}
 VOTA vdda_ota 0 {vdd}
 VBIAS vdda_bias 0 {vdd}
 
-* reference: 10 ohm and 100 nF per pin
+* Drive the reference through 10 ohm and 100 nF per pin
 VRP vrefp_source 0 0.8
 VRN vrefn_source 0 0.4
 RRP vrefp_source vrefp 10
@@ -31,15 +31,15 @@ RRN vrefn_source vrefn 10
 CRP vrefp 0 100n
 CRN vrefn 0 100n
 
-* first integrator output at the DC level where units 0-3 on VREFP balance units 4-6
+* Hold the first integrator's output where units 0-3 on VREFP balance units 4-6
 VIP vinp_source 0 {vdd/2+vin/2}
 VIN vinn_source 0 {vdd/2-vin/2}
 
-* fixed unit selection: 0-3 positive, 4-6 negative
+* Select units 0-3 positive and 4-6 negative, with no reset in the frozen state
 VSEL selected 0 {vdd}
 VRST rstb 0 {vdd}
 
-* phases with 2 ns edges and 2.5 ns non-overlap; CLK high is p1, and the run starts in p1
+* Clock the run from p1 with 2 ns edges and 2.5 ns non-overlap
 VP1 p1_source 0 dc {vdd} pulse({vdd} 0 {tclk/2-6n} 2n 2n {tclk/2+4n} {tclk})
 VP1B p1b_source 0 dc 0 pulse(0 {vdd} {tclk/2-6n} 2n 2n {tclk/2+4n} {tclk})
 VP1D p1d_source 0 dc {vdd} pulse({vdd} 0 {tclk/2-4.5n} 2n 2n {tclk/2+4n} {tclk})
@@ -59,13 +59,13 @@ RP2B p2b_source p2b 1k
 RP2D p2d_source p2d 1k
 RP2DB p2db_source p2db 1k
 
-* reset for the first two clocks of the clocked run, 1 kOhm and 2 ns edges
+* Reset the run for its first two clocks
 VRUNR run_rst_source 0 dc {vdd} pwl(0 {vdd} {2*tclk} {vdd} {2*tclk+2n} 0)
 VRUNRB run_rstb_source 0 dc 0 pwl(0 0 {2*tclk} 0 {2*tclk+2n} {vdd})
 RRUNR run_rst_source run_rst 1k
 RRUNRB run_rstb_source run_rstb 1k
 
-* clocked integrator for the settled cmc and the power
+* Build the clocked integrator
 IRUN 0 run_ibias 5u
 XRUNB run_ibias vdda run_ib2 run_vcmo run_vcmi run_vcml run_vbcm vdda_bias 0 bias
 RRUNP vinp_source run_vinp 1k
@@ -78,14 +78,13 @@ XRUNF run_outp run_outn run_cmc run_vcmo run_vbcm p1 p1b p2 p2b vdda 0 cmfb
 XRUNQ run_outp run_outn vrefp vrefn run_thp0 run_thp1 run_thp2 run_thp3 run_thp4 run_thp5 run_thp6
 + run_thn0 run_thn1 run_thn2 run_thn3 run_thn4 run_thn5 run_thn6 lat p1d p2 p2d run_vcml vdda 0 quantizer
 
-* Servo the output common mode to VCMO for the starting point: cmc sees only
-* capacitors at DC. Through 1 GOhm its pull during the run is a few fC a clock, far
+* Servo the output common mode to VCMO for the starting point, because cmc sees only
+* capacitors at DC. Through 1 GOhm the servo moves a few fC a clock in the run, far
 * below what the CMFB moves.
 BRUNC run_cmc_set 0 v=v(run_vbcm)+10*((v(run_outp)+v(run_outn))/2-v(run_vcmo))
 RRUNC run_cmc_set run_cmc 1g noisy=0
 
-* frozen switch state, p2 or p1 as the parameter state says; probes between the OTA
-* outputs and their loads
+* Freeze the switches in p2 or p1 as the parameter state says
 VSP1 state_p1 0 {state==1 ? vdd : 0}
 VSP1B state_p1b 0 {state==1 ? 0 : vdd}
 VSP1D state_p1d 0 {state==1 ? vdd : 0}
@@ -94,6 +93,10 @@ VSP2 state_p2 0 {state==2 ? vdd : 0}
 VSP2B state_p2b 0 {state==2 ? 0 : vdd}
 VSP2D state_p2d 0 {state==2 ? vdd : 0}
 VSP2DB state_p2db 0 {state==2 ? 0 : vdd}
+
+* Build the frozen integrator with the quantizer as its load. The latches stay in reset
+* in both states: in p2 the comparator inputs are open either way, and a latch strobed
+* at an operating point has no defined decision.
 IS 0 s_ibias 5u
 XSB s_ibias vdda s_ib2 s_vcmo s_vcmi s_vcml s_vbcm vdda 0 bias
 RSP vinp_source s_vinp 1k
@@ -105,15 +108,18 @@ XSA s_sumn s_sump s_amp_outp s_amp_outn s_cmc s_ib2 vdda 0 ota
 XSF s_outp s_outn s_cmc s_vcmo s_vbcm state_p1 state_p1b state_p2 state_p2b vdda 0 cmfb
 XSQ s_outp s_outn vrefp vrefn s_thp0 s_thp1 s_thp2 s_thp3 s_thp4 s_thp5 s_thp6
 + s_thn0 s_thn1 s_thn2 s_thn3 s_thn4 s_thn5 s_thn6 0 state_p1d state_p2 state_p2d s_vcml vdda 0 quantizer
+
+* Break both loops at the OTA outputs with Tian's probe
 VTP s_amp_outp s_outp dc 0 ac 0
 VTN s_amp_outn s_outn dc 0 ac 0
 ITP 0 s_outp dc 0 ac 0
 ITN 0 s_outn dc 0 ac 0
 
-* DC paths for the frozen state, whose summing nodes and cmc see only capacitors. Servos
-* hold the output common mode at the level the clocked run settles to, the differential
-* output at zero and the summing nodes at VCMI. Their noiseless resistors are large
-* enough that the servos add well under 1% to the loop gains near crossover.
+* Servo the frozen state's operating point, because its summing nodes and cmc see only
+* capacitors at DC. The output common mode goes to the level the clocked run settles
+* to, the differential output to zero and the summing nodes to VCMI. The resistors are
+* noiseless and large enough that the servos change the loop gains near crossover by
+* a few percent at most.
 VCMSET cmset 0 {cmtarget}
 BSC s_cmc_set 0 v={cmcguess}+10*((v(s_outp)+v(s_outn))/2-v(cmset))
 RSC s_cmc_set s_cmc 100meg noisy=0
@@ -122,15 +128,16 @@ BSSN s_sumn_set 0 v=v(s_vcmi)-0.1*(v(s_outp)-v(s_outn))
 RSSP s_sump_set s_sump 10meg noisy=0
 RSSN s_sumn_set s_sumn 10meg noisy=0
 
-* start the frozen operating point from the clocked run's levels
+* Start the frozen operating point from the clocked run's levels
 .nodeset v(s_cmc)={cmcguess} v(s_outp)={cmtarget} v(s_outn)={cmtarget}
 + v(s_amp_outp)={cmtarget} v(s_amp_outn)={cmtarget}
 
-* save only what the figures use
+* Save only what the figures use
 .save v(run_cmc) v(run_outp) v(run_outn) v(run_vbcm) v(vdda_ota) i(VOTA) i(VBIAS)
 .save v(s_cmc) v(s_outp) v(s_outn) v(s_amp_outp) v(s_amp_outn) v(s_sump) v(s_sumn) i(VTP) i(VTN)
 
 .control
+* Run six clocks, two of them in reset, then take cmc over the last and power over the last three
 echo "ota2_ac: clocked run for the settled cmc and the power"
 tran 10n 23.4375u 0 40n
 meas tran cmc_tran avg v(run_cmc) from=19.53125u to=23.4375u
@@ -143,17 +150,18 @@ let supply = v(vdda_ota)[0]
 let outcm_tran = (outp_tran+outn_tran)/2
 let ota_power = -ota_current*supply*1e6
 let bias_power = -bias_current*supply*1e6
-set supply = "$&supply"
 set cmc_tran = "$&cmc_tran"
 set outcm_tran = "$&outcm_tran"
 set vbcm_tran = "$&vbcm_tran"
 set ota_power = "$&ota_power"
 set bias_power = "$&bias_power"
+
+* Start the frozen state from the clocked run's levels
 alterparam cmtarget = $outcm_tran
 alterparam cmcguess = $cmc_tran
 
-* Rebuild the circuit for each frozen state: an operating point that starts from the
-* other state's solution does not always converge.
+* Rebuild the circuit for each frozen state, because an operating point that starts
+* from the other state's solution does not always converge.
 foreach state 2 1
   alterparam state = $state
   reset
@@ -195,7 +203,7 @@ foreach state 2 1
   alter ITP acmag = 0
   alter ITN acmag = 0
 
-  * Tian's return ratio from the voltage and current injections
+  * Combine the injections into Tian's return ratio
   let tv = -({$dm_voltage}.v(s_amp_outp)-{$dm_voltage}.v(s_amp_outn))/({$dm_voltage}.v(s_outp)-{$dm_voltage}.v(s_outn))
   let ti = -({$dm_current}.i(VTP)-{$dm_current}.i(VTN))/({$dm_current}.i(VTP)-{$dm_current}.i(VTN)+2)
   let dm_loop = (tv*ti-1)/(tv+ti+2)
@@ -203,12 +211,12 @@ foreach state 2 1
   let ti = -({$cm_current}.i(VTP)+{$cm_current}.i(VTN))/({$cm_current}.i(VTP)+{$cm_current}.i(VTN)+2)
   let cm_loop = (tv*ti-1)/(tv+ti+2)
 
-  * OTA gain between its own pins
+  * Take the OTA gain between its own pins
   let gain = db(({$dm_voltage}.v(s_amp_outp)-{$dm_voltage}.v(s_amp_outn))/({$dm_voltage}.v(s_sumn)-{$dm_voltage}.v(s_sump)))
   meas ac gain_low find gain at=1
   set gain_$state = "$&gain_low"
 
-  * phase margins where each loop gain falls through 0 dB
+  * Find each phase margin where the loop gain falls through 0 dB
   let dm_db = db(dm_loop)
   let cm_db = db(cm_loop)
   let dm_phase = 180+180/pi*cph(dm_loop)
@@ -225,7 +233,7 @@ foreach state 2 1
   set cm_ugf_$state = "$&cm_ugf"
 end
 
-* figures
+* Print the figures
 let pm = min($pm_2, $pm_1)
 let cm_pm = min($cm_pm_2, $cm_pm_1)
 echo "gain_db = $gain_2"

@@ -51,6 +51,9 @@ let reset_clocks = last_reset - 4
 let overload_clocks = last_overload - 36
 echo "reset_clocks = $&reset_clocks"
 echo "overload_clocks = $&overload_clocks"
+
+* stop here, because batch mode would otherwise run the netlist's transient again
+quit
 .endc
 
 .end

@@ -3,7 +3,7 @@
 .subckt cmfb outp outn cmc vcmo vbcm p1 p1b p2 p2b vdda vss
 
 * Sense the output common mode, top plates on cmc
-XCCP cmc outp cap_cmim w=8u l=8u ; 97 fF; with a shared bank it loads each output with 0.3 pF
+XCCP cmc outp cap_cmim w=8u l=8u ; 97 fF, and with a shared bank each output sees 0.3 pF
 XCCN cmc outn cap_cmim w=8u l=8u ; as XCCP
 
 * Charge bank A to VCMO - vbcm in p1 and share it in p2

@@ -13,7 +13,7 @@ XMIP foldn inp tail vdda sg13_lv_pmos w=40u l=2.5u ng=8 as=9.1p ad=7.6p ps=53.64
 XMIN foldp inn tail vdda sg13_lv_pmos w=40u l=2.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; as XMIP
 
 * Sink the folded current under common-mode control
-XMKP foldp cmc vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 6 uA near weak inversion saturates at 0.12 V, 256 um^2 for flicker
+XMKP foldp cmc vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 6 uA, wide enough to saturate near 0.12 V, 256 um^2 for flicker
 XMKN foldn cmc vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; as XMKP
 
 * Cascode the outputs
@@ -28,7 +28,7 @@ XMDN outn pcas midn vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u
 XMBTP boostp ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 uA, one mirror finger
 XMBFP gatep foldp boostp vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS input takes the folding node near 0.15 V
 XMBRP mirrorp vref boostp vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMBFP
-XMBDP mirrorp mirrorp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load, 20 MHz booster bandwidth with the cascode gate
+XMBDP mirrorp mirrorp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small mirror keeps the booster fast against the cascode gate
 XMBMP gatep mirrorp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches XMBDP
 XMBTN boostn ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMBTP
 XMBFN gaten foldn boostn vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMBFP
