@@ -2,7 +2,8 @@
 
 * count clocks whose selection does not start at the unit after the previous one
 let tclk = 3.90625e-6
-let half = 0.5*v(vdda)[0]
+* take the threshold from the settled supply, since the supply ramps up from 0 V
+let half = 0.5*vecmax(v(vdda))
 let errors = 0
 let rail_errors = 0
 let pointer = -1

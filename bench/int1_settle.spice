@@ -15,6 +15,7 @@
 
 .param vdd=1.2
 .param tclk=3.90625u
+.option method=gear reltol=1e-4
 
 * supplies ramped in 50 ns with reset high, as at power-up
 VDDA vdda 0 pwl(0 0 50n {vdd})
@@ -69,7 +70,7 @@ run
 
 * first integration phase after reset: V1 steps by g1 x 0.8 V = 0.4 V
 let tclk = 3.90625e-6
-let half = 0.5*v(vdda)[0]
+let half = 0.5*vecmax(v(vdda))
 let v1 = v(v1p) - v(v1n)
 let t_begin = 4.5*tclk - 50e-9
 let t_final = 5*tclk - 30e-9

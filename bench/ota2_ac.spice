@@ -94,9 +94,9 @@ VSP2B state_p2b 0 {state==2 ? 0 : vdd}
 VSP2D state_p2d 0 {state==2 ? vdd : 0}
 VSP2DB state_p2db 0 {state==2 ? 0 : vdd}
 
-* Build the frozen integrator with the quantizer as its load. The latches stay in reset
-* in both states: in p2 the comparator inputs are open either way, and a latch strobed
-* at an operating point has no defined decision.
+* Build the frozen integrator with the quantizer as its load. Keep the latches in reset
+* in both states, because in p2 the comparator inputs are open either way and a latch
+* strobed at an operating point has no defined decision.
 IS 0 s_ibias 5u
 XSB s_ibias vdda s_ib2 s_vcmo s_vcmi s_vcml s_vbcm vdda 0 bias
 RSP vinp_source s_vinp 1k

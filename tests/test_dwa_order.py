@@ -24,15 +24,16 @@ def rotation(codes, start=0, step=1):
     return selections
 
 
-def deck(selections, folder, complements=None, units=range(7)):
+def deck(selections, folder, complements=None, units=range(7), supply=f"{VDD}"):
     """A deck whose subcircuit xdut holds selp/seln nets driven as given, with the check included."""
     complements = complements or [[not bit for bit in row] for row in selections]
-    lines = ["* DWA order check case", f"VDDA vdda 0 {VDD}", ".subckt dut"]
+    lines = ["* DWA order check case", f"VDDA vdda 0 {supply}", ".subckt dut"]
     for unit in units:
         for name, rows in (("selp", selections), ("seln", complements)):
             points = []
             for clock in range(CLOCKS):
-                level = VDD if rows[clock][unit] else 0
+                # Keep the levels a few mV inside the rails, as driven nets settle in the modulator.
+                level = VDD - 0.002 if rows[clock][unit] else 0.002
                 points += [f"{(clock + 0.6) * PERIOD:.6e} {level}", f"{(clock + 0.9) * PERIOD:.6e} {level}"]
             lines += [f"V{name}{unit} {name}{unit} 0 pwl({' '.join(points)})", f"R{name}{unit} {name}{unit} 0 1k"]
     lines += [".ends", "xdut dut", ".tran 20n 453.5u 0 100n", ".control", "run", f".include {CHECK}", ".endc", ".end"]
@@ -57,6 +58,13 @@ CODES = ([3, 5, 7, 0, 6, 1, 2, 4] * 15)[:CLOCKS]
 
 def test_true_rotation_has_no_error(tmp_path):
     figures, log = run(deck(rotation(CODES), tmp_path))
+    assert figures == {"dwa_order_errors": 0, "dwa_rail_errors": 0}, log[-2000:]
+
+
+def test_ramped_supply_sets_the_threshold(tmp_path):
+    selections = rotation(CODES)
+    complements = [[not bit for bit in row] for row in selections]
+    figures, log = run(deck(selections, tmp_path, complements, supply=f"pwl(0 0 50n {VDD})"))
     assert figures == {"dwa_order_errors": 0, "dwa_rail_errors": 0}, log[-2000:]
 
 

@@ -37,7 +37,30 @@ scale is +-0.4 V differential and one LSB is 0.8/7 V, so the ideal mean code is 
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic (no block is drawn yet) at the corners of the locked limits. The
+DC-tracking figures come from the sign-off run (`signoff run signoff/orcavel.toml` in a clean
+clone, 2026-12-23); the amplifier, settling, switch, clock and noise figures come from
+`signoff sim` at tt on the same sources.
+
+| row | limit | value | corner | source | run |
+|---|---|---|---|---|---|
+| dc_tracking_tt | within +-0.25 LSB | +0.060 LSB worst (-0.008, 0.000, +0.060 at -0.25, 0, +0.25 V) | tt | schematic | sign-off run |
+| dc_tracking | within +-0.25 LSB | missed: +0.50 LSB at 0 V, no value at +0.25 V (solver stop); within 0.0001 LSB at -0.25 V | ss_cold | schematic | sign-off run |
+| dc_tracking | within +-0.25 LSB | within 0.0001 LSB at all three inputs | ss_hot | schematic | sign-off run |
+| power | at most 450 uW | 60.9 uW | tt | schematic | sign-off run |
+| ota1_gain | at least 60 dB | 79.5 dB | tt | schematic | signoff sim |
+| ota1_pm | at least 60 deg | 83.4 deg | tt | schematic | signoff sim |
+| ota1_cm_pm | at least 45 deg | 85.4 deg | tt | schematic | signoff sim |
+| int1_settling | at most 1.5 us | 0.51 us | tt | schematic | signoff sim |
+| model_sndr, model_agreement | 64 dB, +-0.1 LSB | not built | | model | |
+| logic rows | 0 failures, 0 violations, slack >= 0 | not built | | | |
+
+The other corners of each row, ota2_pm, ota2_cm_pm and quantizer_offset (40 mismatch samples at
+ss_cold) are measured in the sign-off run; `signoff/pending` lists every row that is not met or
+not built, with its best figure.
+
+One DC-tracking run (116 clocks, about 1030 MOS) takes about 25 minutes of CPU at tt, far over the
+5 minutes that the plan allowed, so the sign-off run takes about an hour on 8 cores.
 
 ## Tools
 
