@@ -37,30 +37,38 @@ scale is +-0.4 V differential and one LSB is 0.8/7 V, so the ideal mean code is 
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) at the corners of the locked limits. The
-DC-tracking figures come from the sign-off run (`signoff run signoff/orcavel.toml` in a clean
-clone, 2026-12-23); the amplifier, settling, switch, clock and noise figures come from
-`signoff sim` at tt on the same sources.
+Every figure below comes from the schematic; no block is drawn yet. "Sign-off run" is
+`signoff run signoff/orcavel.toml` in a clean clone on 2026-12-23; "bench runs" are plain ngspice
+runs of the same benches at each corner's model sections, supply and temperature on the same day.
+`signoff/pending` lists every row that is not met or not built, with its reason.
 
 | row | limit | value | corner | source | run |
 |---|---|---|---|---|---|
-| dc_tracking_tt | within +-0.25 LSB | +0.060 LSB worst (-0.008, 0.000, +0.060 at -0.25, 0, +0.25 V) | tt | schematic | sign-off run |
-| dc_tracking | within +-0.25 LSB | missed: +0.50 LSB at 0 V, no value at +0.25 V (solver stop); within 0.0001 LSB at -0.25 V | ss_cold | schematic | sign-off run |
+| dc_tracking_tt | within +-0.25 LSB | -0.008, 0.000 and +0.060 LSB at -0.25, 0 and +0.25 V | tt | schematic | sign-off run |
 | dc_tracking | within +-0.25 LSB | within 0.0001 LSB at all three inputs | ss_hot | schematic | sign-off run |
+| dc_tracking | within +-0.25 LSB | +0.0001 LSB at -0.25 V; missed, +0.50 LSB at 0 V; no value at +0.25 V (solver stop) | ss_cold | schematic | sign-off run |
 | power | at most 450 uW | 60.9 uW | tt | schematic | sign-off run |
-| ota1_gain | at least 60 dB | 79.5 dB | tt | schematic | signoff sim |
-| ota1_pm | at least 60 deg | 83.4 deg | tt | schematic | signoff sim |
-| ota1_cm_pm | at least 45 deg | 85.4 deg | tt | schematic | signoff sim |
-| int1_settling | at most 1.5 us | 0.51 us | tt | schematic | signoff sim |
+| ota1_gain | at least 60 dB | 76.4 dB worst | ss_hot | schematic | bench runs, all corners |
+| ota1_pm | at least 60 deg | 82.3 deg worst | ff_hot | schematic | bench runs, all corners |
+| ota1_cm_pm | at least 45 deg | 83.3 deg worst | ss_cold | schematic | bench runs, all corners |
+| int1_settling | at most 1.5 us | 0.64 us worst | ss_hot | schematic | bench runs, all corners |
+| ota2_pm, ota2_cm_pm | 60 deg, 45 deg | no value with the real quantizer load | | schematic | see `signoff/pending` |
+| quantizer_offset | at most 30 mV | 11.8 mV at tt, one nominal sample; the 40 samples at ss_cold are not run | tt | schematic | bench run with rshunt=1e14 added |
 | model_sndr, model_agreement | 64 dB, +-0.1 LSB | not built | | model | |
-| logic rows | 0 failures, 0 violations, slack >= 0 | not built | | | |
+| logic rows | 0 failures and violations, slack of 0 or more | not built | | | |
 
-The other corners of each row, ota2_pm, ota2_cm_pm and quantizer_offset (40 mismatch samples at
-ss_cold) are measured in the sign-off run; `signoff/pending` lists every row that is not met or
-not built, with its best figure.
+| project row | budget | value | corner | run |
+|---|---|---|---|---|
+| switch_ron_c | at most 5 ns | 2.93 ns | ss_cold | bench run |
+| clock_nonoverlap | at least 1 ns | 1.51 ns worst | ff_hot | bench runs, all corners |
+| ota1_flicker_noise | at most 14.1 uV | 13.0 uV worst | ss_hot | bench runs, all corners |
+| ota1_thermal_noise | at most 12.6 uV | 22.1 uV worst, missed | ff_hot | bench runs, all corners |
+| dwa_order | 0 clocks | see `signoff/pending` | | sign-off run |
 
-One DC-tracking run (116 clocks, about 1030 MOS) takes about 25 minutes of CPU at tt, far over the
-5 minutes that the plan allowed, so the sign-off run takes about an hour on 8 cores.
+The code rms of the 96 DC-tracking codes is 0.50 to 0.71 at tt. The reference span at the pins
+is 0.3998 V. One DC-tracking run (116 clocks, about 1030 MOS) takes about 25 minutes of CPU at
+tt, five times the 5 minutes that the plan allowed, so the 12 runs of the sign-off run fill more
+than an hour on 8 cores.
 
 ## Tools
 
