@@ -47,11 +47,12 @@ runs of the same benches at each corner's model sections, supply and temperature
 | dc_tracking_tt | within +-0.25 LSB | -0.008, 0.000 and +0.060 LSB at -0.25, 0 and +0.25 V | tt | schematic | sign-off run |
 | dc_tracking | within +-0.25 LSB | within 0.0001 LSB at all three inputs | ss_hot | schematic | sign-off run |
 | dc_tracking | within +-0.25 LSB | +0.0001 LSB at -0.25 V; missed, +0.50 LSB at 0 V; no value at +0.25 V (solver stop) | ss_cold | schematic | sign-off run |
+| dc_tracking | within +-0.25 LSB | no value at 0 V (solver stop) | ff_hot | schematic | sign-off run |
 | power | at most 450 uW | 60.9 uW | tt | schematic | sign-off run |
-| ota1_gain | at least 60 dB | 76.4 dB worst | ss_hot | schematic | bench runs, all corners |
-| ota1_pm | at least 60 deg | 82.3 deg worst | ff_hot | schematic | bench runs, all corners |
-| ota1_cm_pm | at least 45 deg | 83.3 deg worst | ss_cold | schematic | bench runs, all corners |
-| int1_settling | at most 1.5 us | 0.64 us worst | ss_hot | schematic | bench runs, all corners |
+| ota1_gain | at least 60 dB | 76.4 dB worst | ss_hot | schematic | sign-off run, all corners |
+| ota1_pm | at least 60 deg | 82.3 deg worst | ff_hot | schematic | sign-off run, all corners |
+| ota1_cm_pm | at least 45 deg | 83.3 deg worst | ss_cold | schematic | sign-off run, all corners |
+| int1_settling | at most 1.5 us | 0.64 us worst | ss_hot | schematic | sign-off run, all corners |
 | ota2_pm, ota2_cm_pm | 60 deg, 45 deg | no value with the real quantizer load | | schematic | see `signoff/pending` |
 | quantizer_offset | at most 30 mV | 11.8 mV at tt, one nominal sample; the 40 samples at ss_cold are not run | tt | schematic | bench run with rshunt=1e14 added |
 | model_sndr, model_agreement | 64 dB, +-0.1 LSB | not built | | model | |
@@ -66,9 +67,9 @@ runs of the same benches at each corner's model sections, supply and temperature
 | dwa_order | 0 clocks | see `signoff/pending` | | sign-off run |
 
 The code rms of the 96 DC-tracking codes is 0.50 to 0.71 at tt. The reference span at the pins
-is 0.3998 V. One DC-tracking run (116 clocks, about 1030 MOS) takes about 25 minutes of CPU at
-tt, five times the 5 minutes that the plan allowed, so the 12 runs of the sign-off run fill more
-than an hour on 8 cores.
+is 0.3998 V. One DC-tracking run (116 clocks, about 1030 MOS) takes about 19 minutes of CPU at tt in the
+sign-off run, almost four times the 5 minutes that the plan allowed, so the 12 runs fill about
+45 minutes of the sign-off run on 8 cores.
 
 ## Tools
 
