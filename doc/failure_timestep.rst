@@ -20,3 +20,8 @@ real edges for an on-chip clock. The input bridges of the logic have hysteresis 
 the supply), and d_cosim keeps an input's last level while it lies between them. Every bench
 runs with Gear integration at reltol 1e-3, and ``xtrtol=7`` keeps trtol at 7, because ngspice
 otherwise drops it to 1 when a deck holds XSPICE bridges.
+
+The fix is not complete. In the sign-off run two of the twelve DC-tracking runs still stop early,
+ss_cold at +0.25 V at 0.8 us and ff_hot at 0 V at 0.6 us, both during reset. The benches of
+single blocks keep their own ``.option method=gear reltol=1e-4``, and the first-integrator bench
+needs it as well.
