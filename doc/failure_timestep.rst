@@ -17,8 +17,8 @@ sort the causes:
 
 The fix is in three parts. The benches drive CLK and RST through 1 kOhm with 0.5 ns edges, still
 real edges for an on-chip clock. The input bridges of the logic have hysteresis (0.3 and 0.7 of
-the supply), and d_cosim keeps an input's last level while it lies between them. Every bench
-runs with Gear integration at reltol 1e-3, and ``xtrtol=7`` keeps trtol at 7, because ngspice
+the supply), and d_cosim keeps an input's last level while it lies between them. The sign-off
+configuration runs the benches with Gear integration at reltol 1e-3, and ``xtrtol=7`` keeps trtol at 7, because ngspice
 otherwise drops it to 1 when a deck holds XSPICE bridges.
 
 The fix is not complete. In the sign-off run two of the twelve DC-tracking runs still stop early,
