@@ -60,10 +60,10 @@ runs of the same benches at each corner's model sections, supply and temperature
 
 | project row | budget | value | corner | run |
 |---|---|---|---|---|
-| switch_ron_c | at most 5 ns | 2.93 ns | ss_cold | bench run |
-| clock_nonoverlap | at least 1 ns | 1.51 ns worst | ff_hot | bench runs, all corners |
-| ota1_flicker_noise | at most 14.1 uV | 13.0 uV worst | ss_hot | bench runs, all corners |
-| ota1_thermal_noise | at most 12.6 uV | 22.1 uV worst, missed | ff_hot | bench runs, all corners |
+| switch_ron_c | at most 5 ns | 2.93 ns | ss_cold | sign-off run |
+| clock_nonoverlap | at least 1 ns | 1.51 ns worst | ff_hot | sign-off run, all corners |
+| ota1_flicker_noise | at most 14.1 uV | 13.0 uV worst | ss_hot | sign-off run, all corners |
+| ota1_thermal_noise | at most 12.6 uV | 22.1 uV worst, missed | ff_hot | sign-off run, all corners |
 | dwa_order | 0 clocks | see `signoff/pending` | | sign-off run |
 
 The code rms of the 96 DC-tracking codes is 0.50 to 0.71 at tt. The reference span at the pins
