@@ -47,7 +47,7 @@ runs of the same benches at each corner's model sections, supply and temperature
 | dc_tracking_tt | within +-0.25 LSB | -0.008, 0.000 and +0.060 LSB at -0.25, 0 and +0.25 V | tt | schematic | sign-off run |
 | dc_tracking | within +-0.25 LSB | within 0.0001 LSB at all three inputs | ss_hot | schematic | sign-off run |
 | dc_tracking | within +-0.25 LSB | +0.0001 LSB at -0.25 V; missed, +0.50 LSB at 0 V; no value at +0.25 V (solver stop) | ss_cold | schematic | sign-off run |
-| dc_tracking | within +-0.25 LSB | no value at 0 V (solver stop) | ff_hot | schematic | sign-off run |
+| dc_tracking | within +-0.25 LSB | +0.130 and -0.023 LSB at -0.25 and +0.25 V; no value at 0 V (solver stop) | ff_hot | schematic | sign-off run |
 | power | at most 450 uW | 60.9 uW | tt | schematic | sign-off run |
 | ota1_gain | at least 60 dB | 76.4 dB worst | ss_hot | schematic | sign-off run, all corners |
 | ota1_pm | at least 60 deg | 82.3 deg worst | ff_hot | schematic | sign-off run, all corners |
