@@ -10,6 +10,7 @@
 .include ../spice/cmfb.spice
 .include ../spice/sc1.spice
 .include ../spice/sc2.spice
+.include ../spice/dac_driver.spice
 .include ../spice/integ1.spice
 .include ../spice/integ2.spice
 
@@ -53,14 +54,20 @@ XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
 XRSTB rstb rst_in vddd 0 sg13g2_inv_2
 XRST rst rstb vddd 0 sg13g2_inv_2
 XBIAS ibias ib1 ib2 vcmo vcmi vcml vbcm vdda 0 bias
+XDRV selp selp selp selp selp selp selp seln seln seln seln seln seln seln p2d
++ onp0 onp1 onp2 onp3 onp4 onp5 onp6 onpb0 onpb1 onpb2 onpb3 onpb4 onpb5 onpb6
++ onn0 onn1 onn2 onn3 onn4 onn5 onn6 onnb0 onnb1 onnb2 onnb3 onnb4 onnb5 onnb6
++ vddd 0 dac_driver
 
 * first integrator, loaded by the second
 XI1 vinp vinn vrefp vrefn vcmi vcmo vbcm ib1 v1p v1n
-+ selp selp selp selp selp selp selp seln seln seln seln seln seln seln
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdda vddd 0 integ1
++ onp0 onp1 onp2 onp3 onp4 onp5 onp6 onpb0 onpb1 onpb2 onpb3 onpb4 onpb5 onpb6
++ onn0 onn1 onn2 onn3 onn4 onn5 onn6 onnb0 onnb1 onnb2 onnb3 onnb4 onnb5 onnb6
++ p1 p1b p1d p1db p2 p2b rst rstb vdda 0 integ1
 XI2 v1p v1n vrefp vrefn vcmi vcmo vbcm ib2 v2p v2n
-+ selp selp selp selp selp selp selp seln seln seln seln seln seln seln
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vdda vddd 0 integ2
++ onp0 onp1 onp2 onp3 onp4 onp5 onp6 onpb0 onpb1 onpb2 onpb3 onpb4 onpb5 onpb6
++ onn0 onn1 onn2 onn3 onn4 onn5 onn6 onnb0 onnb1 onnb2 onnb3 onnb4 onnb5 onnb6
++ p1 p1b p1d p1db p2 p2b rst rstb vdda 0 integ2
 
 .save v(v1p) v(v1n) v(p2) v(vdda)
 .tran 5n {5*tclk} 0 20n uic

@@ -9,6 +9,7 @@
 .include ../spice/cmfb.spice
 .include ../spice/sc1.spice
 .include ../spice/sc2.spice
+.include ../spice/dac_driver.spice
 
 .param vdd=1.2
 .param tclk=3.90625u
@@ -71,8 +72,13 @@ XRUNB run_ibias run_ib1 vdda run_vcmo run_vcmi run_vcml run_vbcm vdda_bias 0 bia
 RRUNP vinp_source run_vinp 1k
 RRUNN vinn_source run_vinn 1k
 XRUNSC run_vinp run_vinn vrefp vrefn run_vcmi run_sump run_sumn run_outp run_outn
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ p1 p1b p1d p1db p2 p2b p2d p2db run_rst run_rstb vdda 0 sc1
++ run_onp0 run_onp1 run_onp2 run_onp3 run_onp4 run_onp5 run_onp6 run_onpb0 run_onpb1 run_onpb2 run_onpb3 run_onpb4 run_onpb5 run_onpb6
++ run_onn0 run_onn1 run_onn2 run_onn3 run_onn4 run_onn5 run_onn6 run_onnb0 run_onnb1 run_onnb2 run_onnb3 run_onnb4 run_onnb5 run_onnb6
++ p1 p1d p1db p2 run_rst run_rstb vdda 0 sc1
+XRUND selected selected selected selected 0 0 0 0 0 0 0 selected selected selected p2d
++ run_onp0 run_onp1 run_onp2 run_onp3 run_onp4 run_onp5 run_onp6 run_onpb0 run_onpb1 run_onpb2 run_onpb3 run_onpb4 run_onpb5 run_onpb6
++ run_onn0 run_onn1 run_onn2 run_onn3 run_onn4 run_onn5 run_onn6 run_onnb0 run_onnb1 run_onnb2 run_onnb3 run_onnb4 run_onnb5 run_onnb6
++ vdda 0 dac_driver
 XRUNA run_sumn run_sump run_outp run_outn run_cmc run_ib1 vdda_ota 0 ota
 XRUNF run_outp run_outn run_cmc run_vcmo run_vbcm p1 p1b p2 p2b vdda 0 cmfb
 
@@ -98,13 +104,19 @@ XSB s_ibias s_ib1 vdda s_vcmo s_vcmi s_vcml s_vbcm vdda 0 bias
 RSP vinp_source s_vinp 1k
 RSN vinn_source s_vinn 1k
 XSSC s_vinp s_vinn vrefp vrefn s_vcmi s_sump s_sumn s_outp s_outn
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ state_p1 state_p1b state_p1d state_p1db state_p2 state_p2b state_p2d state_p2db 0 rstb vdda 0 sc1
++ s_onp0 s_onp1 s_onp2 s_onp3 s_onp4 s_onp5 s_onp6 s_onpb0 s_onpb1 s_onpb2 s_onpb3 s_onpb4 s_onpb5 s_onpb6
++ s_onn0 s_onn1 s_onn2 s_onn3 s_onn4 s_onn5 s_onn6 s_onnb0 s_onnb1 s_onnb2 s_onnb3 s_onnb4 s_onnb5 s_onnb6
++ state_p1 state_p1d state_p1db state_p2 0 rstb vdda 0 sc1
+XSD selected selected selected selected 0 0 0 0 0 0 0 selected selected selected state_p2d
++ s_onp0 s_onp1 s_onp2 s_onp3 s_onp4 s_onp5 s_onp6 s_onpb0 s_onpb1 s_onpb2 s_onpb3 s_onpb4 s_onpb5 s_onpb6
++ s_onn0 s_onn1 s_onn2 s_onn3 s_onn4 s_onn5 s_onn6 s_onnb0 s_onnb1 s_onnb2 s_onnb3 s_onnb4 s_onnb5 s_onnb6
++ vdda 0 dac_driver
 XSA s_sumn s_sump s_amp_outp s_amp_outn s_cmc s_ib1 vdda 0 ota
 XSF s_outp s_outn s_cmc s_vcmo s_vbcm state_p1 state_p1b state_p2 state_p2b vdda 0 cmfb
 XSL s_outp s_outn vrefp vrefn s_vcmi sum2 sum2 out2 out2
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ state_p1 state_p1b state_p1d state_p1db state_p2 state_p2b state_p2d state_p2db 0 rstb vdda 0 sc2
++ s_onp0 s_onp1 s_onp2 s_onp3 s_onp4 s_onp5 s_onp6 s_onpb0 s_onpb1 s_onpb2 s_onpb3 s_onpb4 s_onpb5 s_onpb6
++ s_onn0 s_onn1 s_onn2 s_onn3 s_onn4 s_onn5 s_onn6 s_onnb0 s_onnb1 s_onnb2 s_onnb3 s_onnb4 s_onnb5 s_onnb6
++ state_p1 state_p1d state_p1db state_p2 0 rstb vdda 0 sc2
 
 * Break both loops at the OTA outputs with Tian's probe
 VTP s_amp_outp s_outp dc 0 ac 0

@@ -44,13 +44,15 @@ VRST rstb 0 {vdd}
 IBIAS 0 ibias 5u
 XB ibias ib1 vdda vcmo vcmi vcml vbcm vdda 0 bias
 XSC vinp vinn vrefp vrefn vcmi sump sumn outp outn
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ 0 high 0 high high 0 high 0 0 rstb vdda 0 sc1
++ selected selected selected selected 0 0 0 0 0 0 0 high high high
++ 0 0 0 0 selected selected selected high high high high 0 0 0
++ 0 0 high high 0 rstb vdda 0 sc1
 XA amp_inp sump outp outn cmc ib1 vdda 0 ota
 XF outp outn cmc vcmo vbcm 0 high high 0 vdda 0 cmfb
 XL outp outn vrefp vrefn vcmi sum2 sum2 out2 out2
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ 0 high 0 high high 0 high 0 0 rstb vdda 0 sc2
++ selected selected selected selected 0 0 0 0 0 0 0 high high high
++ 0 0 0 0 selected selected selected high high high high 0 0 0
++ 0 0 high high 0 rstb vdda 0 sc2
 
 * Put the noise analysis input in series with the OTA's positive input
 VNOISE amp_inp sumn dc 0 ac 0

@@ -8,6 +8,7 @@
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
 .include ../spice/sc2.spice
+.include ../spice/dac_driver.spice
 .include ../spice/ladder.spice
 .include ../spice/comparator.spice
 .include ../spice/quantizer.spice
@@ -17,6 +18,10 @@
 .param vin={0.4/7}
 .param state=2 cmtarget={vdd/2} cmcguess=0.3
 .option method=gear reltol=1e-4
+
+* Give every node 1 TOhm to ground, because the comparators' top plates and latch tails float
+* in the frozen sampling state and would leave the operating point undefined.
+.option rshunt=1e12
 
 * Supply the clocked OTA and bias from their own sources for power
 VDDA vdda 0 {vdd}
@@ -71,12 +76,17 @@ XRUNB run_ibias vdda run_ib2 run_vcmo run_vcmi run_vcml run_vbcm vdda_bias 0 bia
 RRUNP vinp_source run_vinp 1k
 RRUNN vinn_source run_vinn 1k
 XRUNSC run_vinp run_vinn vrefp vrefn run_vcmi run_sump run_sumn run_outp run_outn
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ p1 p1b p1d p1db p2 p2b p2d p2db run_rst run_rstb vdda 0 sc2
++ run_onp0 run_onp1 run_onp2 run_onp3 run_onp4 run_onp5 run_onp6 run_onpb0 run_onpb1 run_onpb2 run_onpb3 run_onpb4 run_onpb5 run_onpb6
++ run_onn0 run_onn1 run_onn2 run_onn3 run_onn4 run_onn5 run_onn6 run_onnb0 run_onnb1 run_onnb2 run_onnb3 run_onnb4 run_onnb5 run_onnb6
++ p1 p1d p1db p2 run_rst run_rstb vdda 0 sc2
+XRUND selected selected selected selected 0 0 0 0 0 0 0 selected selected selected p2d
++ run_onp0 run_onp1 run_onp2 run_onp3 run_onp4 run_onp5 run_onp6 run_onpb0 run_onpb1 run_onpb2 run_onpb3 run_onpb4 run_onpb5 run_onpb6
++ run_onn0 run_onn1 run_onn2 run_onn3 run_onn4 run_onn5 run_onn6 run_onnb0 run_onnb1 run_onnb2 run_onnb3 run_onnb4 run_onnb5 run_onnb6
++ vdda 0 dac_driver
 XRUNA run_sumn run_sump run_outp run_outn run_cmc run_ib2 vdda_ota 0 ota
 XRUNF run_outp run_outn run_cmc run_vcmo run_vbcm p1 p1b p2 p2b vdda 0 cmfb
 XRUNQ run_outp run_outn vrefp vrefn run_thp0 run_thp1 run_thp2 run_thp3 run_thp4 run_thp5 run_thp6
-+ run_thn0 run_thn1 run_thn2 run_thn3 run_thn4 run_thn5 run_thn6 lat p1d p2 p2d run_vcml vdda 0 quantizer
++ run_thn0 run_thn1 run_thn2 run_thn3 run_thn4 run_thn5 run_thn6 lat p1d p1db p2b p2d p2db run_vcml vdda 0 quantizer
 
 * Servo the output common mode to VCMO for the starting point, because cmc sees only
 * capacitors at DC. Through 1 GOhm the servo moves a few fC a clock in the run, far
@@ -102,12 +112,17 @@ XSB s_ibias vdda s_ib2 s_vcmo s_vcmi s_vcml s_vbcm vdda 0 bias
 RSP vinp_source s_vinp 1k
 RSN vinn_source s_vinn 1k
 XSSC s_vinp s_vinn vrefp vrefn s_vcmi s_sump s_sumn s_outp s_outn
-+ selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
-+ state_p1 state_p1b state_p1d state_p1db state_p2 state_p2b state_p2d state_p2db 0 rstb vdda 0 sc2
++ s_onp0 s_onp1 s_onp2 s_onp3 s_onp4 s_onp5 s_onp6 s_onpb0 s_onpb1 s_onpb2 s_onpb3 s_onpb4 s_onpb5 s_onpb6
++ s_onn0 s_onn1 s_onn2 s_onn3 s_onn4 s_onn5 s_onn6 s_onnb0 s_onnb1 s_onnb2 s_onnb3 s_onnb4 s_onnb5 s_onnb6
++ state_p1 state_p1d state_p1db state_p2 0 rstb vdda 0 sc2
+XSD selected selected selected selected 0 0 0 0 0 0 0 selected selected selected state_p2d
++ s_onp0 s_onp1 s_onp2 s_onp3 s_onp4 s_onp5 s_onp6 s_onpb0 s_onpb1 s_onpb2 s_onpb3 s_onpb4 s_onpb5 s_onpb6
++ s_onn0 s_onn1 s_onn2 s_onn3 s_onn4 s_onn5 s_onn6 s_onnb0 s_onnb1 s_onnb2 s_onnb3 s_onnb4 s_onnb5 s_onnb6
++ vdda 0 dac_driver
 XSA s_sumn s_sump s_amp_outp s_amp_outn s_cmc s_ib2 vdda 0 ota
 XSF s_outp s_outn s_cmc s_vcmo s_vbcm state_p1 state_p1b state_p2 state_p2b vdda 0 cmfb
 XSQ s_outp s_outn vrefp vrefn s_thp0 s_thp1 s_thp2 s_thp3 s_thp4 s_thp5 s_thp6
-+ s_thn0 s_thn1 s_thn2 s_thn3 s_thn4 s_thn5 s_thn6 0 state_p1d state_p2 state_p2d s_vcml vdda 0 quantizer
++ s_thn0 s_thn1 s_thn2 s_thn3 s_thn4 s_thn5 s_thn6 0 state_p1d state_p1db state_p2b state_p2d state_p2db s_vcml vdda 0 quantizer
 
 * Break both loops at the OTA outputs with Tian's probe
 VTP s_amp_outp s_outp dc 0 ac 0

@@ -21,7 +21,7 @@ VP2D p2d 0 0
 VP2DB p2db 0 {vdd}
 VRST rst 0 0
 VRSTB rstb 0 {vdd}
-VSEL sel 0 0
+VHIGH high 0 {vdd}
 
 * input at the swept level with an AC stimulus; references and VCMI as in the modulator
 VINP vinp 0 {level} ac 1
@@ -42,11 +42,13 @@ ROP2 outp2 outcm 1meg
 RON2 outn2 outcm 1meg
 
 XSC1 vinp vinn vrefp vrefn vcmi sump1 sumn1 outp1 outn1
-+ sel sel sel sel sel sel sel sel sel sel sel sel sel sel
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vddd 0 sc1
++ 0 0 0 0 0 0 0 high high high high high high high
++ 0 0 0 0 0 0 0 high high high high high high high
++ p1 p1d p1db p2 rst rstb vddd 0 sc1
 XSC2 vinp vinn vrefp vrefn vcmi sump2 sumn2 outp2 outn2
-+ sel sel sel sel sel sel sel sel sel sel sel sel sel sel
-+ p1 p1b p1d p1db p2 p2b p2d p2db rst rstb vddd 0 sc2
++ 0 0 0 0 0 0 0 high high high high high high high
++ 0 0 0 0 0 0 0 high high high high high high high
++ p1 p1d p1db p2 rst rstb vddd 0 sc2
 
 .control
 * sweep the input level; each unit's switch and capacitor form one RC branch

@@ -38,24 +38,5 @@ XMBN4 bn_out p1b outn vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=
 XMBN5 bn_cmc p2 vbcm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMAP5
 XMBN6 bn_cmc p1 cmc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMAP6
 
-* Add wire loads
-XCW_outp outp vss cparasitic c=8f
-XCW_outn outn vss cparasitic c=8f
-XCW_cmc cmc vss cparasitic c=8f
-XCW_vcmo vcmo vss cparasitic c=10f
-XCW_vbcm vbcm vss cparasitic c=10f
-XCW_p1 p1 vss cparasitic c=10f
-XCW_p1b p1b vss cparasitic c=10f
-XCW_p2 p2 vss cparasitic c=10f
-XCW_p2b p2b vss cparasitic c=10f
-XCW_vdda vdda vss cparasitic c=10f
-XCW_ap_cmc ap_cmc vss cparasitic c=2f
-XCW_ap_out ap_out vss cparasitic c=2f
-XCW_an_cmc an_cmc vss cparasitic c=2f
-XCW_an_out an_out vss cparasitic c=2f
-XCW_bp_cmc bp_cmc vss cparasitic c=2f
-XCW_bp_out bp_out vss cparasitic c=2f
-XCW_bn_cmc bn_cmc vss cparasitic c=2f
-XCW_bn_out bn_out vss cparasitic c=2f
 
 .ends cmfb

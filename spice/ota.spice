@@ -2,19 +2,19 @@
 
 .subckt ota inp inn outp outn cmc ibias vdda vss
 
-* Mirror the bias current, 0.5 uA a 4/4 finger
-XMB ibias ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; takes the 2 uA sunk at ibias
-XMT tail ibias vdda vdda sg13_lv_pmos w=64u l=4u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 8 uA tail, 0.3 V left at ss_cold
-XMSP midp ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 2 uA a branch keeps the loads' flicker small
-XMSN midn ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; as XMSP
+* Mirror the bias current, 0.5 uA for each 4 um of width
+XMB ibias ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; takes the 2 uA sunk at ibias
+XMT tail ibias vdda vdda sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; 8 uA tail, 0.3 V left at ss_cold
+XMSP midp ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 2 uA a branch keeps the loads' flicker small
+XMSN midn ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; as XMSP
 
 * Amplify at the input pair
-XMIP foldn inp tail vdda sg13_lv_pmos w=40u l=2.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; W*L = 100 um^2 for flicker, weak inversion for gm
-XMIN foldp inn tail vdda sg13_lv_pmos w=40u l=2.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; as XMIP
+XMIP foldn inp tail vdda sg13_lv_pmos w=40u l=2.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; W*L = 100 um^2 for flicker, weak inversion for gm
+XMIN foldp inn tail vdda sg13_lv_pmos w=40u l=2.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; as XMIP
 
 * Sink the folded current under common-mode control
-XMKP foldp cmc vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; 6 uA, wide enough to saturate near 0.12 V, 256 um^2 for flicker
-XMKN foldn cmc vss vss sg13_lv_nmos w=32u l=8u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; as XMKP
+XMKP foldp cmc vss vss sg13_lv_nmos w=32u l=8u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 6 uA, wide enough to saturate near 0.12 V, 256 um^2 for flicker
+XMKN foldn cmc vss vss sg13_lv_nmos w=32u l=8u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; as XMKP
 
 * Cascode the outputs
 XMCP outp gatep foldp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; wide for swing, short to keep the folding pole high
@@ -25,7 +25,7 @@ XMDN outn pcas midn vdda sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u
 * Boost the NMOS cascodes. Each PMOS pair holds its folding node at vref and raises
 * the NMOS side's output resistance by its own gain, which the kit's low NMOS output
 * resistance makes necessary for 66 dB.
-XMBTP boostp ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 uA, one mirror finger
+XMBTP boostp ibias vdda vdda sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 0.5 uA, a quarter of XMB
 XMBFP gatep foldp boostp vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS input takes the folding node near 0.15 V
 XMBRP mirrorp vref boostp vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches XMBFP
 XMBDP mirrorp mirrorp vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small mirror keeps the booster fast against the cascode gate
@@ -39,33 +39,11 @@ XMBMN gaten mirrorn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.6
 * Bias the PMOS cascodes and set the folding-node reference. vref is a long diode's
 * voltage less a cascode replica's, so it follows the sinks' saturation voltage
 * rather than a threshold (0.13 V at ss_cold, 0.22 V at ff_hot).
-XMLA nbias ibias vdda vdda sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 1 uA, two mirror fingers
+XMLA nbias ibias vdda vdda sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1 uA, half the width of XMB
 XMNB nbias nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long and narrow, sits above the replica's gate-source voltage
 XMCR pcas nbias vref vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half of XMCP at about half its current
 XMLB vref nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies XMNB, in triode at vref
 XMPB pcas pcas vdda vdda sg13_lv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; leaves 0.13 to 0.2 V on XMSP and XMSN
 
-* Add wire loads
-XCW_inp inp vss cparasitic c=10f
-XCW_inn inn vss cparasitic c=10f
-XCW_outp outp vss cparasitic c=10f
-XCW_outn outn vss cparasitic c=10f
-XCW_cmc cmc vss cparasitic c=8f
-XCW_ibias ibias vss cparasitic c=5f
-XCW_tail tail vss cparasitic c=5f
-XCW_foldp foldp vss cparasitic c=5f
-XCW_foldn foldn vss cparasitic c=5f
-XCW_midp midp vss cparasitic c=3f
-XCW_midn midn vss cparasitic c=3f
-XCW_gatep gatep vss cparasitic c=3f
-XCW_gaten gaten vss cparasitic c=3f
-XCW_boostp boostp vss cparasitic c=2f
-XCW_boostn boostn vss cparasitic c=2f
-XCW_mirrorp mirrorp vss cparasitic c=2f
-XCW_mirrorn mirrorn vss cparasitic c=2f
-XCW_nbias nbias vss cparasitic c=3f
-XCW_vref vref vss cparasitic c=3f
-XCW_pcas pcas vss cparasitic c=5f
-XCW_vdda vdda vss cparasitic c=20f
 
 .ends ota
