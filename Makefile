@@ -3,7 +3,7 @@
 CONFIG := signoff/orcavel.toml
 LOGIC := build/dwa_cosim.so
 
-.PHONY: all logic sim test signoff pytest pending clean
+.PHONY: all logic layout sim test signoff pytest pending crossings clean
 
 all: logic
 
@@ -13,23 +13,33 @@ logic: $(LOGIC)
 $(LOGIC): rtl/dwa.sv rtl/dwa_cosim.sv rtl/build_cosim.tcl
 	tclsh rtl/build_cosim.tcl
 
+# First integrator layout: GDS of ota, cmfb, sc1 and integ1 in build/layout
+layout:
+	tclsh layout/build.tcl
+
 # Typical DC tracking of the whole modulator
 sim: logic
 	signoff sim $(CONFIG) dc_tracking --corner tt
 
 # Everything that CI runs; the open items are printed whatever the outcome
-test: logic
+test: logic layout
 	status=0; \
 	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/integ1.toml || status=1; \
 	tclsh tests/run_pytest.tcl || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
+	signoff run signoff/integ1.toml
 
 pytest:
 	tclsh tests/run_pytest.tcl
+
+# Block benches once at the crossings of the ranges, outside CI
+crossings:
+	tclsh bench/crossings.tcl
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -14,27 +14,27 @@
 .param lead=0.3u
 .option method=gear reltol=1e-4
 
+* Supplies ramped in 50 ns, as the modulator starts
+Vdda vdda 0 pwl(0 0 50n {vdd})
+Vddd vddd 0 pwl(0 0 50n {vdd})
+Vbias vbias 0 pwl(0 0 50n {vdd})
 
-* Supplies, the comparators on their own
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vbias vbias 0 {vdd}
-
-* Reference, 10 ohm and 100 nF per pin
+* Reference through 10 ohm a pin
+* The modulator's 100 nF a pin is left out: the comparators alone kick the taps by microvolts, and
+* the capacitor stopped the ff_hot run with "timestep too small" at vrefp.
 Vrefp refp 0 0.8
 Rrefp refp vrefp 10
-Crefp vrefp 0 100n
 Vrefn refn 0 0.4
 Rrefn refn vrefn 10
-Crefn vrefn 0 100n
 XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 
 * VCML from the bias block
 Ibias 0 ibias 5u
 XBIAS ibias vbias vbias vcmo vcmi vcml vbcm vbias 0 bias
 
-* Clock through 1 kOhm, starting late in p1
-Vclk clksrc 0 pulse({vdd} 0 {lead} 2n 2n {period/2-2n} {period})
+* Clock through 1 kOhm, p1 first, the first fall at lead
+* Edges of 2 ns stopped the ff_hot run with "timestep too small" at a fall of the clock.
+Vclk clksrc 0 pulse({vdd} 0 {lead} 5n 5n {period/2-5n} {period})
 Rclk clksrc clk 1k
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
 
@@ -51,22 +51,22 @@ Clat lat 0 30f
 
 * Second integrator's output, one copy a comparator
 * OTA2 in p1 has about 1/(beta gm) = 16 kOhm (beta 0.5, gm 0.12 mS) and about 0.25 pF on its node.
-* The control block rewrites each PWL pair.
+* The control block sets each pair between stops.
 Vcm cm 0 {vdd/2}
-Vsp1 sp1 cm pwl(0 0 1 0)
-Vsn1 sn1 cm pwl(0 0 1 0)
-Vsp2 sp2 cm pwl(0 0 1 0)
-Vsn2 sn2 cm pwl(0 0 1 0)
-Vsp3 sp3 cm pwl(0 0 1 0)
-Vsn3 sn3 cm pwl(0 0 1 0)
-Vsp4 sp4 cm pwl(0 0 1 0)
-Vsn4 sn4 cm pwl(0 0 1 0)
-Vsp5 sp5 cm pwl(0 0 1 0)
-Vsn5 sn5 cm pwl(0 0 1 0)
-Vsp6 sp6 cm pwl(0 0 1 0)
-Vsn6 sn6 cm pwl(0 0 1 0)
-Vsp7 sp7 cm pwl(0 0 1 0)
-Vsn7 sn7 cm pwl(0 0 1 0)
+Vsp1 sp1 cm dc 0
+Vsn1 sn1 cm dc 0
+Vsp2 sp2 cm dc 0
+Vsn2 sn2 cm dc 0
+Vsp3 sp3 cm dc 0
+Vsn3 sn3 cm dc 0
+Vsp4 sp4 cm dc 0
+Vsn4 sn4 cm dc 0
+Vsp5 sp5 cm dc 0
+Vsn5 sn5 cm dc 0
+Vsp6 sp6 cm dc 0
+Vsn6 sn6 cm dc 0
+Vsp7 sp7 cm dc 0
+Vsn7 sn7 cm dc 0
 Rsp1 sp1 vp1 16k
 Rsn1 sn1 vn1 16k
 Rsp2 sp2 vp2 16k
@@ -120,67 +120,64 @@ Cthp6 thp6 0 5f
 Cthn6 thn6 0 5f
 Cthp7 thp7 0 5f
 Cthn7 thn7 0 5f
-* Start the floating top plates at VCML, so the operating point in p1 has a solution
-.ic v(xc1.topp)={0.75*vdd} v(xc1.topn)={0.75*vdd} v(xc2.topp)={0.75*vdd} v(xc2.topn)={0.75*vdd}
-.ic v(xc3.topp)={0.75*vdd} v(xc3.topn)={0.75*vdd} v(xc4.topp)={0.75*vdd} v(xc4.topn)={0.75*vdd}
-.ic v(xc5.topp)={0.75*vdd} v(xc5.topn)={0.75*vdd} v(xc6.topp)={0.75*vdd} v(xc6.topn)={0.75*vdd}
-.ic v(xc7.topp)={0.75*vdd} v(xc7.topn)={0.75*vdd}
-* Start the reference and the taps at their levels, since the operating point at ss_cold stalls on them otherwise
-.ic v(vrefp)=0.8 v(vrefn)=0.4 v(t1)=0.45 v(t2)=0.5 v(t3)=0.55 v(t4)=0.6 v(t5)=0.65 v(t6)=0.7 v(t7)=0.75
 
-* Start the set-reset stages with thp low, since they hold either state at the operating point
-.ic v(thp1)=0 v(xc1.hold)={vdd} v(thp2)=0 v(xc2.hold)={vdd} v(thp3)=0 v(xc3.hold)={vdd}
-.ic v(thp4)=0 v(xc4.hold)={vdd} v(thp5)=0 v(xc5.hold)={vdd} v(thp6)=0 v(xc6.hold)={vdd}
-.ic v(thp7)=0 v(xc7.hold)={vdd}
+* Lower of the two latch outputs
+Blow1 low1 0 v=min(v(xc1.outa), v(xc1.outb))
+Blow2 low2 0 v=min(v(xc2.outa), v(xc2.outb))
+Blow3 low3 0 v=min(v(xc3.outa), v(xc3.outb))
+Blow4 low4 0 v=min(v(xc4.outa), v(xc4.outb))
+Blow5 low5 0 v=min(v(xc5.outa), v(xc5.outb))
+Blow6 low6 0 v=min(v(xc6.outa), v(xc6.outb))
+Blow7 low7 0 v=min(v(xc7.outa), v(xc7.outb))
+
 
 .save v(thp1) v(thp2) v(thp3) v(thp4) v(thp5) v(thp6) v(thp7)
 + v(thn1) v(thn2) v(thn3) v(thn4) v(thn5) v(thn6) v(thn7)
++ v(low1) v(low2) v(low3) v(low4) v(low5) v(low6) v(low7)
 + v(lat) v(p2) v(vdda) i(Vdda)
 
 .control
 let period = 3.90625e-6
 let lead = 0.3e-6
 let ideal = 0.1*(vector(7) - 3)
-let lo = ideal - 0.016
-let hi = ideal + 0.016
-let vin = vector(7)
+let lo = ideal - 0.032
+let hi = ideal + 0.032
+let vin = (lo + hi)/2
 let above = vector(7)
 
-* Find each threshold to 0.06 mV, one decision a transient
-let tstop = lead + period + 0.3e-6
-let tread = lead + period + 0.2e-6
-let steps = 9
-let step = 0
-while step < steps
-  let vin = (lo + hi)/2
+* Decide once at lead, then halve every interval at once, one clock a step
+* Clock n decides when p1 falls at lead + n period; its input is set in the middle of p2 before.
+let steps = 10
+let tend = lead + (steps + 3)*period + 0.3e-6
+let k = 0
+while k < 7
+  let j = k + 1
+  let half = vin[k]/2
+  set source = vsp$&j
+  alter $source dc = $&half
+  let half = -half
+  set source = vsn$&j
+  alter $source dc = $&half
+  let k = k + 1
+end
+let tpause = lead + period/4
+stop when time > $&tpause
+tran 2n $&tend 0 20n uic
+let reached = 1
+let step = 1
+while step <= steps
+  delete all
+  let tpause = lead + step*period + period/4
+  stop when time > $&tpause
+  resume
+  let last = length(time) - 1
+  if time[last] < tpause
+    let reached = 0
+  end
   let k = 0
   while k < 7
     let j = k + 1
-    let half = vin[k]/2
-    let wave = vector(4)
-    let wave[2] = 1
-    let wave[1] = half
-    let wave[3] = half
-    set source = vsp$&j
-    alter @{$source}[pwl] = wave
-    let wave = -1*wave
-    let wave[2] = 1
-    set source = vsn$&j
-    alter @{$source}[pwl] = wave
-    let k = k + 1
-  end
-  tran 2n $&tstop 0 20n
-  let late = time gt tread
-  let k = 0
-  while k < 7
-    let j = k + 1
-    let above[k] = vecmax(late*v(thp$&j)) - vecmax(late*v(thn$&j))
-    let k = k + 1
-  end
-  setplot const
-  destroy all
-  let k = 0
-  while k < 7
+    let above[k] = v(thp$&j)[last] - v(thn$&j)[last]
     if above[k] > 0
       let hi[k] = vin[k]
     else
@@ -188,119 +185,118 @@ while step < steps
     end
     let k = k + 1
   end
-  let step = step + 1
+  let vin = (lo + hi)/2
+  if step = steps
+    let vin = (lo + hi)/2 - 0.01
+  end
+  let k = 0
+  while k < 7
+    let j = k + 1
+    let half = vin[k]/2
+    set source = vsp$&j
+    alter $source dc = $&half
+    let half = -half
+    set source = vsn$&j
+    alter $source dc = $&half
+    let k = k + 1
+  end
   echo comparator_decision: search step $&step of $&steps
+  let step = step + 1
 end
 let threshold = (lo + hi)/2
 
 * Fail the search if a threshold sits at an end of its range
 let found = 1
-if vecmax(abs(threshold - ideal)) > 0.0159
+if vecmax(abs(threshold - ideal)) > 0.0315
   let found = 0
 end
 
 * Decide 10 mV below, then 1 mV above, then 1 mV below each threshold
-let tup = lead + 1.25*period
-let tdown = lead + 2.25*period
-let k = 0
-while k < 7
-  let j = k + 1
-  let wave = vector(10)
-  let wave[1] = (threshold[k] - 0.01)/2
-  let wave[2] = tup
-  let wave[3] = wave[1]
-  let wave[4] = tup + 10e-9
-  let wave[5] = (threshold[k] + 0.001)/2
-  let wave[6] = tdown
-  let wave[7] = wave[5]
-  let wave[8] = tdown + 10e-9
-  let wave[9] = (threshold[k] - 0.001)/2
-  set source = vsp$&j
-  alter @{$source}[pwl] = wave
-  let wave[1] = -wave[1]
-  let wave[3] = -wave[3]
-  let wave[5] = -wave[5]
-  let wave[7] = -wave[7]
-  let wave[9] = -wave[9]
-  set source = vsn$&j
-  alter @{$source}[pwl] = wave
-  let k = k + 1
+let offsets = vector(2)
+let offsets[0] = 0.001
+let offsets[1] = -0.001
+let round = 0
+while round < 2
+  delete all
+  let tpause = lead + (steps + 1 + round)*period + period/4
+  stop when time > $&tpause
+  resume
+  let last = length(time) - 1
+  if time[last] < tpause
+    let reached = 0
+  end
+  let k = 0
+  while k < 7
+    let j = k + 1
+    let half = (threshold[k] + offsets[round])/2
+    set source = vsp$&j
+    alter $source dc = $&half
+    let half = -half
+    set source = vsn$&j
+    alter $source dc = $&half
+    let k = k + 1
+  end
+  let round = round + 1
 end
-let tstop = lead + 3*period + 0.3e-6
-tran 2n $&tstop 0 20n
-echo comparator_decision: decision run done
+delete all
+resume
+let last = length(time) - 1
+if time[last] < tend - 1e-9
+  let reached = 0
+end
+echo comparator_decision: decision clocks done
 
 * Time each commit against the rise of p2
-meas tran supply avg v(vdda) from=0 to=$&tstop
+* The latch also decides on no input late in p2, so an output may already hold the new value
+* when p1 falls. The commit is the fall of the latch's low side, or the later edge of thp and thn
+* where they change.
+let tsupply = tend - 0.1e-6
+meas tran supply find v(vdda) at=$&tsupply
 let half = supply/2
-let tfrom_up = lead + 2*period - 50e-9
-let tfrom_down = lead + 3*period - 50e-9
-meas tran tlat_up when v(lat)=$&half rise=1 td=$&tfrom_up
-meas tran tp2_up when v(p2)=$&half rise=1 td=$&tfrom_up
-meas tran tlat_down when v(lat)=$&half rise=1 td=$&tfrom_down
-meas tran tp2_down when v(p2)=$&half rise=1 td=$&tfrom_down
-let tcheck_up = tp2_up + 200e-9
-let tcheck_down = tp2_down + 200e-9
 let margin = vector(14)
 let decision = vector(14)
-let valid = found
-let k = 0
-while k < 7
-  let j = k + 1
-  let trise = -1
-  let tfall = -1
-  meas tran trise when v(thp$&j)=$&half rise=1 td=$&tfrom_up
-  meas tran tfall when v(thn$&j)=$&half fall=1 td=$&tfrom_up
-  if trise < 0
-    let valid = 0
+let valid = found*reached
+let round = 0
+while round < 2
+  let tfrom = lead + (steps + 2 + round)*period - 50e-9
+  meas tran tlat when v(lat)=$&half rise=1 td=$&tfrom
+  meas tran tp2 when v(p2)=$&half rise=1 td=$&tfrom
+  let tbefore = tlat - 1e-9
+  let tcheck = tp2 + 200e-9
+  let k = 0
+  while k < 7
+    let j = k + 1
+    meas tran tlatch when v(low$&j)=$&half fall=1 td=$&tbefore
+    meas tran start_p find v(thp$&j) at=$&tbefore
+    meas tran end_p find v(thp$&j) at=$&tcheck
+    meas tran end_n find v(thn$&j) at=$&tcheck
+    let wanted = 1 - round
+    if (end_p > half) ne wanted
+      let valid = 0
+    end
+    if (end_n > half) eq wanted
+      let valid = 0
+    end
+    let commit = tlatch
+    if (start_p > half) ne (end_p > half)
+      meas tran tedge_p when v(thp$&j)=$&half cross=1 td=$&tbefore
+      meas tran tedge_n when v(thn$&j)=$&half cross=1 td=$&tbefore
+      if tedge_p > commit
+        let commit = tedge_p
+      end
+      if tedge_n > commit
+        let commit = tedge_n
+      end
+    end
+    let margin[2*k + round] = tp2 - commit
+    let decision[2*k + round] = commit - tlat
+    let k = k + 1
   end
-  if tfall < 0
-    let valid = 0
-  end
-  meas tran hold_p find v(thp$&j) at=$&tcheck_up
-  meas tran hold_n find v(thn$&j) at=$&tcheck_up
-  if hold_p < half
-    let valid = 0
-  end
-  if hold_n > half
-    let valid = 0
-  end
-  let commit = trise
-  if tfall > trise
-    let commit = tfall
-  end
-  let margin[2*k] = tp2_up - commit
-  let decision[2*k] = commit - tlat_up
-  let trise = -1
-  let tfall = -1
-  meas tran trise when v(thn$&j)=$&half rise=1 td=$&tfrom_down
-  meas tran tfall when v(thp$&j)=$&half fall=1 td=$&tfrom_down
-  if trise < 0
-    let valid = 0
-  end
-  if tfall < 0
-    let valid = 0
-  end
-  meas tran hold_p find v(thp$&j) at=$&tcheck_down
-  meas tran hold_n find v(thn$&j) at=$&tcheck_down
-  if hold_p > half
-    let valid = 0
-  end
-  if hold_n < half
-    let valid = 0
-  end
-  let commit = trise
-  if tfall > trise
-    let commit = tfall
-  end
-  let margin[2*k + 1] = tp2_down - commit
-  let decision[2*k + 1] = commit - tlat_down
-  let k = k + 1
+  let round = round + 1
 end
-
 * Take the comparators' supply power over the last full clock
-let tfrom = lead + 2*period
-let tto = lead + 3*period
+let tfrom = lead + (steps + 2)*period
+let tto = lead + (steps + 3)*period
 meas tran charge integ i(Vdda) from=$&tfrom to=$&tto
 let power = -1e6*supply*charge/period/7
 
@@ -308,12 +304,19 @@ let power = -1e6*supply*charge/period/7
 if valid > 0
   let margin_ns = 1e9*vecmin(margin)
   let decision_ns = 1e9*vecmax(decision)
-  let gap_ns = 1e9*(tp2_up - tlat_up)
+  let gap_ns = 1e9*(tp2 - tlat)
   let offset_mv = 1000*vecmax(abs(threshold - ideal))
   echo decision_margin_ns = $&margin_ns
   echo decision_ns = $&decision_ns
   echo lat_to_p2_ns = $&gap_ns
   echo nominal_offset_mv = $&offset_mv
+  let k = 0
+  while k < 7
+    let j = k + 1
+    let offset = 1000*(threshold[k] - ideal[k])
+    echo offset{$&j}_mv = $&offset
+    let k = k + 1
+  end
   echo power_uw = $&power
 else
   echo comparator_decision: a comparator left no valid decision, no figure printed

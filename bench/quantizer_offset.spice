@@ -14,27 +14,27 @@
 .param lead=0.3u
 .option method=gear reltol=1e-4
 
+* Supplies ramped in 50 ns, as the modulator starts
+Vdda vdda 0 pwl(0 0 50n {vdd})
+Vddd vddd 0 pwl(0 0 50n {vdd})
+Vbias vbias 0 pwl(0 0 50n {vdd})
 
-* Supplies, the comparators on their own
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vbias vbias 0 {vdd}
-
-* Reference, 10 ohm and 100 nF per pin
+* Reference through 10 ohm a pin
+* The modulator's 100 nF a pin is left out: the comparators alone kick the taps by microvolts, and
+* the capacitor stopped the ff_hot run with "timestep too small" at vrefp.
 Vrefp refp 0 0.8
 Rrefp refp vrefp 10
-Crefp vrefp 0 100n
 Vrefn refn 0 0.4
 Rrefn refn vrefn 10
-Crefn vrefn 0 100n
 XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 
 * VCML from the bias block
 Ibias 0 ibias 5u
 XBIAS ibias vbias vbias vcmo vcmi vcml vbcm vbias 0 bias
 
-* Clock through 1 kOhm, starting late in p1
-Vclk clksrc 0 pulse({vdd} 0 {lead} 2n 2n {period/2-2n} {period})
+* Clock through 1 kOhm, p1 first, the first fall at lead
+* Edges of 2 ns stopped the ff_hot run with "timestep too small" at a fall of the clock.
+Vclk clksrc 0 pulse({vdd} 0 {lead} 5n 5n {period/2-5n} {period})
 Rclk clksrc clk 1k
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
 
@@ -51,22 +51,22 @@ Clat lat 0 30f
 
 * Second integrator's output, one copy a comparator
 * OTA2 in p1 has about 1/(beta gm) = 16 kOhm (beta 0.5, gm 0.12 mS) and about 0.25 pF on its node.
-* The control block rewrites each PWL pair.
+* The control block sets each pair between stops.
 Vcm cm 0 {vdd/2}
-Vsp1 sp1 cm pwl(0 0 1 0)
-Vsn1 sn1 cm pwl(0 0 1 0)
-Vsp2 sp2 cm pwl(0 0 1 0)
-Vsn2 sn2 cm pwl(0 0 1 0)
-Vsp3 sp3 cm pwl(0 0 1 0)
-Vsn3 sn3 cm pwl(0 0 1 0)
-Vsp4 sp4 cm pwl(0 0 1 0)
-Vsn4 sn4 cm pwl(0 0 1 0)
-Vsp5 sp5 cm pwl(0 0 1 0)
-Vsn5 sn5 cm pwl(0 0 1 0)
-Vsp6 sp6 cm pwl(0 0 1 0)
-Vsn6 sn6 cm pwl(0 0 1 0)
-Vsp7 sp7 cm pwl(0 0 1 0)
-Vsn7 sn7 cm pwl(0 0 1 0)
+Vsp1 sp1 cm dc 0
+Vsn1 sn1 cm dc 0
+Vsp2 sp2 cm dc 0
+Vsn2 sn2 cm dc 0
+Vsp3 sp3 cm dc 0
+Vsn3 sn3 cm dc 0
+Vsp4 sp4 cm dc 0
+Vsn4 sn4 cm dc 0
+Vsp5 sp5 cm dc 0
+Vsn5 sn5 cm dc 0
+Vsp6 sp6 cm dc 0
+Vsn6 sn6 cm dc 0
+Vsp7 sp7 cm dc 0
+Vsn7 sn7 cm dc 0
 Rsp1 sp1 vp1 16k
 Rsn1 sn1 vn1 16k
 Rsp2 sp2 vp2 16k
@@ -120,18 +120,7 @@ Cthp6 thp6 0 5f
 Cthn6 thn6 0 5f
 Cthp7 thp7 0 5f
 Cthn7 thn7 0 5f
-* Start the floating top plates at VCML, so the operating point in p1 has a solution
-.ic v(xc1.topp)={0.75*vdd} v(xc1.topn)={0.75*vdd} v(xc2.topp)={0.75*vdd} v(xc2.topn)={0.75*vdd}
-.ic v(xc3.topp)={0.75*vdd} v(xc3.topn)={0.75*vdd} v(xc4.topp)={0.75*vdd} v(xc4.topn)={0.75*vdd}
-.ic v(xc5.topp)={0.75*vdd} v(xc5.topn)={0.75*vdd} v(xc6.topp)={0.75*vdd} v(xc6.topn)={0.75*vdd}
-.ic v(xc7.topp)={0.75*vdd} v(xc7.topn)={0.75*vdd}
-* Start the reference and the taps at their levels, since the operating point at ss_cold stalls on them otherwise
-.ic v(vrefp)=0.8 v(vrefn)=0.4 v(t1)=0.45 v(t2)=0.5 v(t3)=0.55 v(t4)=0.6 v(t5)=0.65 v(t6)=0.7 v(t7)=0.75
 
-* Start the set-reset stages with thp low, since they hold either state at the operating point
-.ic v(thp1)=0 v(xc1.hold)={vdd} v(thp2)=0 v(xc2.hold)={vdd} v(thp3)=0 v(xc3.hold)={vdd}
-.ic v(thp4)=0 v(xc4.hold)={vdd} v(thp5)=0 v(xc5.hold)={vdd} v(thp6)=0 v(xc6.hold)={vdd}
-.ic v(thp7)=0 v(xc7.hold)={vdd}
 
 .save v(thp1) v(thp2) v(thp3) v(thp4) v(thp5) v(thp6) v(thp7)
 + v(thn1) v(thn2) v(thn3) v(thn4) v(thn5) v(thn6) v(thn7)
@@ -140,46 +129,44 @@ Cthn7 thn7 0 5f
 let period = 3.90625e-6
 let lead = 0.3e-6
 let ideal = 0.1*(vector(7) - 3)
-let lo = ideal - 0.064
-let hi = ideal + 0.064
-let vin = vector(7)
+let lo = ideal - 0.128
+let hi = ideal + 0.128
+let vin = (lo + hi)/2
 let above = vector(7)
 
-* Halve every interval at once, one decision a transient, 0.5 mV after eight steps
-let tstop = lead + period + 0.3e-6
-let tread = lead + period + 0.2e-6
-let steps = 8
-let step = 0
-while step < steps
-  let vin = (lo + hi)/2
+* Decide once at lead, then halve every interval at once, one clock a step, 0.5 mV after nine
+* Clock n decides when p1 falls at lead + n period; its input is set in the middle of p2 before.
+let steps = 9
+let tend = lead + steps*period + period/2
+let k = 0
+while k < 7
+  let j = k + 1
+  let half = vin[k]/2
+  set source = vsp$&j
+  alter $source dc = $&half
+  let half = -half
+  set source = vsn$&j
+  alter $source dc = $&half
+  let k = k + 1
+end
+let tpause = lead + period/4
+stop when time > $&tpause
+tran 2n $&tend 0 20n uic
+let reached = 1
+let step = 1
+while step <= steps
+  delete all
+  let tpause = lead + step*period + period/4
+  stop when time > $&tpause
+  resume
+  let last = length(time) - 1
+  if time[last] < tpause
+    let reached = 0
+  end
   let k = 0
   while k < 7
     let j = k + 1
-    let half = vin[k]/2
-    let wave = vector(4)
-    let wave[2] = 1
-    let wave[1] = half
-    let wave[3] = half
-    set source = vsp$&j
-    alter @{$source}[pwl] = wave
-    let wave = -1*wave
-    let wave[2] = 1
-    set source = vsn$&j
-    alter @{$source}[pwl] = wave
-    let k = k + 1
-  end
-  tran 2n $&tstop 0 20n
-  let late = time gt tread
-  let k = 0
-  while k < 7
-    let j = k + 1
-    let above[k] = vecmax(late*v(thp$&j)) - vecmax(late*v(thn$&j))
-    let k = k + 1
-  end
-  setplot const
-  destroy all
-  let k = 0
-  while k < 7
+    let above[k] = v(thp$&j)[last] - v(thn$&j)[last]
     if above[k] > 0
       let hi[k] = vin[k]
     else
@@ -187,21 +174,51 @@ while step < steps
     end
     let k = k + 1
   end
-  let step = step + 1
+  let vin = (lo + hi)/2
+  let k = 0
+  while k < 7
+    let j = k + 1
+    let half = vin[k]/2
+    set source = vsp$&j
+    alter $source dc = $&half
+    let half = -half
+    set source = vsn$&j
+    alter $source dc = $&half
+    let k = k + 1
+  end
   echo quantizer_offset: search step $&step of $&steps
+  let step = step + 1
 end
 
-* Report each error against the ideal 0.1 (j - 4) V
-let err = 1000*((lo + hi)/2 - ideal)
-let maxerr = vecmax(abs(err))
+* Check that every stop was reached and every output is a valid level
+let valid = reached
 let k = 0
 while k < 7
   let j = k + 1
-  let errk = err[k]
-  echo err{$&j}_mv = $&errk
+  if abs(v(thp$&j)[last] - v(thn$&j)[last]) < 0.5
+    let valid = 0
+  end
   let k = k + 1
 end
-echo max_err_mv = $&maxerr
+
+* Report each error against the ideal 0.1 (j - 4) V, or nothing when a search hit its range end
+let err = 1000*((lo + hi)/2 - ideal)
+let maxerr = vecmax(abs(err))
+if maxerr > 127
+  let valid = 0
+end
+if valid > 0
+  let k = 0
+  while k < 7
+    let j = k + 1
+    let errk = err[k]
+    echo err{$&j}_mv = $&errk
+    let k = k + 1
+  end
+  echo max_err_mv = $&maxerr
+else
+  echo quantizer_offset: a search did not finish, no figure printed
+end
 .endc
 
 .end

@@ -20,8 +20,8 @@ CRN vrefn 0 100n
 * bias current from its own supply
 IBIAS 0 ibias 5u
 
-* Clock and DWA enable through 1 kOhm with 2 ns edges
-VCLK clk_source 0 pulse(0 {vdd} 0 2n 2n {tclk/2-2n} {tclk})
+* Clock and DWA enable through 1 kOhm with 0.5 ns edges
+VCLK clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 VEN dwa_en_source 0 {vdd}
 RCLK clk_source clk 1k
 REN dwa_en_source dwa_en 1k

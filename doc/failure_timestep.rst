@@ -21,7 +21,7 @@ the supply), and d_cosim keeps an input's last level while it lies between them.
 configuration runs the benches with Gear integration at reltol 1e-3, and ``xtrtol=7`` keeps trtol at 7, because ngspice
 otherwise drops it to 1 when a deck holds XSPICE bridges.
 
-The fix is not complete. In the sign-off run two of the twelve DC-tracking runs still stop early,
-ss_cold at +0.25 V at 0.8 us and ff_hot at 0 V at 0.6 us, both during reset. The benches of
-single blocks keep their own ``.option method=gear reltol=1e-4``, and the first-integrator bench
-needs it as well.
+The revised modulator (set-reset comparators, shared DAC drivers, the leaner clock generator)
+was run once more with 2 ns edges on CLK. At +0.25 V it stopped at the 10th clock edge at tt,
+ss_cold and ff_hot alike, and without the logic bridges it stopped at "vinp" at the same edge.
+With 0.5 ns edges the same run at tt finished its 116 clocks, so the benches keep 0.5 ns.
