@@ -12,6 +12,8 @@
 .param vdd=1.2
 .param period=3.90625u
 .param lead=0.3u
+* Tighten reltol for the latches' edges: at 1e-3, 4 of 40 mismatch samples at ss_cold stopped with
+* "timestep too small" at a clock edge.
 .option method=gear reltol=1e-4
 
 * Supplies ramped in 50 ns, as the modulator starts

@@ -7,7 +7,11 @@
 .include ../spice/sdm.spice
 
 .param vdd=1.2 vin=0
-.param tclk=3.90625u
+* Take the clock period as 1/256 kHz rounded to a whole number of 2^-40 s. The pulse source then
+* puts the end of each period and the start of the next on the same breakpoint; with 3.90625 us
+* they differ by a rounding error of 1e-20 s at some clocks, and ngspice stops there with
+* "timestep too small".
+.param tclk={4294967/1099511627776}
 
 * DC input, and reset for four clocks, released in the middle of p1
 VIP vinp_source 0 {0.6+vin/2}
@@ -31,7 +35,7 @@ run
 rusage time
 
 * Check the run clock by clock, from the first fall of p2d after reset
-let tclk = 3.90625e-6
+let tclk = 4294967/1099511627776
 let first_clock = 4
 let last_clock = 115
 .include sdm_checks.spice

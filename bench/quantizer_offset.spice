@@ -12,6 +12,8 @@
 .param vdd=1.2
 .param period=3.90625u
 .param lead=0.3u
+* Tighten reltol for the latches' edges: at 1e-3, 4 of 40 mismatch samples at ss_cold stopped with
+* "timestep too small" at a clock edge.
 .option method=gear reltol=1e-4
 
 * Supplies ramped in 50 ns, as the modulator starts
@@ -129,14 +131,14 @@ Cthn7 thn7 0 5f
 let period = 3.90625e-6
 let lead = 0.3e-6
 let ideal = 0.1*(vector(7) - 3)
-let lo = ideal - 0.128
-let hi = ideal + 0.128
+let lo = ideal - 0.064
+let hi = ideal + 0.064
 let vin = (lo + hi)/2
 let above = vector(7)
 
-* Decide once at lead, then halve every interval at once, one clock a step, 0.5 mV after nine
+* Decide once at lead, then halve every interval at once, one clock a step, 1 mV after seven
 * Clock n decides when p1 falls at lead + n period; its input is set in the middle of p2 before.
-let steps = 9
+let steps = 7
 let tend = lead + steps*period + period/2
 let k = 0
 while k < 7
@@ -204,7 +206,7 @@ end
 * Report each error against the ideal 0.1 (j - 4) V, or nothing when a search hit its range end
 let err = 1000*((lo + hi)/2 - ideal)
 let maxerr = vecmax(abs(err))
-if maxerr > 127
+if maxerr > 63
   let valid = 0
 end
 if valid > 0

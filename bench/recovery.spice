@@ -7,7 +7,11 @@
 .include ../spice/sdm.spice
 
 .param vdd=1.2
-.param tclk=3.90625u
+* Take the clock period as 1/256 kHz rounded to a whole number of 2^-40 s. The pulse source then
+* puts the end of each period and the start of the next on the same breakpoint; with 3.90625 us
+* they differ by a rounding error of 1e-20 s at some clocks, and ngspice stops there with
+* "timestep too small".
+.param tclk={4294967/1099511627776}
 
 * Reset for four clocks at 0 V, then 0.5 V overload from clock 24 to 36, then 0.25 V
 .param t_over={24*tclk+tclk/4} t_back={36*tclk+tclk/4}
@@ -27,7 +31,7 @@ run
 rusage time
 
 * Check the run clock by clock, from the first fall of p2d after reset
-let tclk = 3.90625e-6
+let tclk = 4294967/1099511627776
 let first_clock = 4
 let last_clock = 70
 .include sdm_checks.spice

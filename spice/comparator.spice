@@ -7,17 +7,13 @@ XCSP topp botp cap_cmim w=7.5u l=7.5u ; 84 fF, inside the 100 fF that OTA2 may s
 XCSN topn botn cap_cmim w=7.5u l=7.5u
 
 * Bottom plates to the input in p1d
-* The latch decides after these open, so their channel charge enters the decision, and its part
-* that follows the input shows as a gain error of the thresholds (about 20% with 0.5 and 1 um^2
-* gates). Keep them narrow: 1.9 us of p1 settles 84 fF through several hundred kOhm.
-XSVPN botp p1d vp vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L for a low threshold at mid-rail
-XSVPP botp p1db vp vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; long L for a low threshold at mid-rail
-XSVNN botn p1d vn vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSVNP botn p1db vn vdda sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSVPN botp p1d vp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for a low threshold at mid-rail
+XSVPP botp p1db vp vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long L for a low threshold at mid-rail
+XSVNN botn p1d vn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSVNP botn p1db vn vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Bottom plates to the taps in p2d
-* These open after the top plates, so their channel charge never reaches the decision.
-XSTPN botp p2d tp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for a low threshold at mid-rail
+XSTPN botp p2d tp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the input switches
 XSTPP botp p2db tp vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSTNN botn p2d tn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XSTNP botn p2db tn vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,26 +24,19 @@ XSRP topp p2b vcml vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 XSRN topn p2b vcml vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Latch
-* It decides only while p1d and p2d are both low, so the bottom plates are already open and the
-* switch resistance, which differs from side to side away from mid-rail, takes no part in the
-* decision. It is precharged while either is high, so the top plates are reset and released with
-* the latch in the same state every clock. It decides once more, on no input, between the fall of
-* p2d and the rise of p1d. That decision is not read, and the top plates give back its charge at
-* precharge.
-XTAIL tail p1db vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XTAILB src p2db tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, so the stack costs little speed
-XINP xp topp src vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; W*L = 4 um^2 for offset
-XINN xn topn src vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* It stays in evaluation through p2 and the gap after it, so the decision holds until lat falls
+* and the top plates are always reset with the latch in the same, decided state.
+XTAIL tail lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XINP xp topp tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; W*L = 4 um^2 for offset
+XINN xn topn tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XLNA outa outb xp vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLNB outb outa xn vss sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLPA outa outb vdda vdda sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XLPB outb outa vdda vdda sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Precharge while p1d or p2d is high
-XPCA outa p1db vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPCB outb p1db vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPCC outa p2db vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPCD outb p2db vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Precharge while lat is low
+XPCA outa lat vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPCB outb lat vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Hold the decision
 * The latch outputs drive the lower NMOS of each NAND, whose gate capacitance does not depend on
@@ -59,14 +48,13 @@ XRESET hold thp outb vdda vss sg13g2_nand2_1
 XOUT thn thp vdda vss sg13g2_inv_1
 
 * Wire loads
-* The latch is strobed by p1d and p2d, and lat stays a port only because the parents wire it.
-XCW_lat lat vss cparasitic c=3f
 XCW_vp vp vss cparasitic c=5f
 XCW_vn vn vss cparasitic c=5f
 XCW_tp tp vss cparasitic c=5f
 XCW_tn tn vss cparasitic c=5f
 XCW_thp thp vss cparasitic c=5f
 XCW_thn thn vss cparasitic c=5f
+XCW_lat lat vss cparasitic c=3f
 XCW_p1d p1d vss cparasitic c=3f
 XCW_p1db p1db vss cparasitic c=3f
 XCW_p2b p2b vss cparasitic c=3f
@@ -79,7 +67,6 @@ XCW_botn botn vss cparasitic c=3f
 XCW_topp topp vss cparasitic c=2f
 XCW_topn topn vss cparasitic c=2f
 XCW_tail tail vss cparasitic c=2f
-XCW_src src vss cparasitic c=2f
 XCW_xp xp vss cparasitic c=2f
 XCW_xn xn vss cparasitic c=2f
 XCW_outa outa vss cparasitic c=2f
