@@ -18,7 +18,7 @@ layout:
 	tclsh layout/build.tcl
 
 # Typical DC tracking of the whole modulator
-sim: logic
+sim: logic layout
 	signoff sim $(CONFIG) dc_tracking --corner tt
 
 # Everything that CI runs; the open items are printed whatever the outcome

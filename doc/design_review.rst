@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it and recomputing its budgets and
 an ideal model of its loop. No circuit was simulated in the review. A second reading of the plan
-added cases C1 and C2. The table gives each fault, its fix and the test or run that covers it.
-The status column says what the latest sign-off run shows.
+added cases C1 and C2. The first landed circuit was then reviewed from its netlists, benches,
+logs and waveforms, which added rows L1 to L12 and changed the comparator, the DAC switch drivers,
+the clock generator and the simulation budget. The table gives each fault, its fix and the test or
+run that covers it. The status column says what the latest runs show; ``signoff/pending`` holds
+every row that is still open.
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +31,10 @@ The status column says what the latest sign-off run shows.
      - Decision gaps built from delay cells make the full-modulator run several times longer than
        the CI budget allows.
      - high
-     - Comparator outputs return to zero and each unit is gated with p2d, so the clock needs only
-       a few gate delays of non-overlap.
+     - Each unit is gated with p2d in ``dac_driver``, so the clock needs only a few gate delays of
+       non-overlap, made by inverters into cap_cmim.
      - ``clockgen`` (``nonoverlap_ns``) at every corner; CPU time of one ``dc_tracking`` run
-     - done; non-overlap 1.86 ns at tt; one run is far over 5 min, see the README
+     - gap met (1.63 ns worst, ff_hot); one run costs about 8 CPU-minutes, see the README
    * - R3
      - An 8 mV comparator offset sigma gives a 5% chance of one threshold beyond 30 mV in
        280 draws.
@@ -90,7 +93,8 @@ The status column says what the latest sign-off run shows.
      - Each comparator enables its own top-plate reset and tap switches only after its thp or
        thn has risen. The quantizer bench runs from the transistor clock generator.
      - ``quantizer_offset``
-     - partly: reset waits for the decision until p2d only (open); quantizer bench runs from clockgen
+     - replaced by L1: switches run on the phases, the logic captures the decision as p2 rises,
+       and ``comparator_decision`` measures the margin before p2
    * - C2
      - With t1 nearest VREFP the thermometer fills from bit 6, so DWA reuses units while the
        count stays right and every DC row passes.
@@ -98,4 +102,89 @@ The status column says what the latest sign-off run shows.
      - t1 is the tap nearest VREFN, so thp[0] has the lowest threshold. The DC-tracking bench
        checks that each selection starts at the unit after the previous one.
      - ``dc_tracking`` (``dwa_order_errors``)
-     - fixed; check finds misses from undecided comparators (open)
+     - fixed; no order error in the 116-clock runs at tt
+   * - L1
+     - Comparators that have not decided leave a unit on neither reference; at ss_cold and 0 V
+       comparator 4 never decides.
+     - high
+     - StrongARM latch with a set-reset stage, so thp and thn are always complementary; switches
+       run on the phases; the logic captures the decision as p2 rises.
+     - ``comparator_decision`` at every corner; ``dc_tracking`` (``dwa_rail_errors``,
+       ``dwa_order_errors``)
+     - open at ff_hot and ss_cold in the decision bench; no rail error in the modulator runs at tt
+   * - L2
+     - d_cosim cannot undo a time step, so logic inputs are lost and DOUT reads 0 in clocks whose
+       comparators said 3 or 4.
+     - high
+     - The logic captures thp and thn on the rise of p2, so comparator glitches reach no output;
+       its delay is 0.5 ns. Every modulator run compares DOUT with the P-side units on VREFP and
+       counts the desync messages.
+     - ``dout_errors`` and ``cosim_desyncs`` in ``dc_tracking`` and ``recovery``
+     - no DOUT error and no desync message in the modulator runs at tt
+   * - L3
+     - About 1030 MOS and 330 time points a clock make one run cost 12 to 19 CPU-minutes.
+     - high
+     - One set of DAC switch drivers (``dac_driver``) for both arrays, a 29-MOS comparator and a
+       62-MOS clock generator.
+     - ``mos_count`` and ``points_per_clock`` rows; CPU time in the README
+     - 609 MOS as simulated (OTA extracted); about 8 CPU-minutes a run at tt
+   * - L4
+     - Start-up stops with "timestep too small" at ss_cold and ff_hot.
+     - high
+     - Supplies ramp with RST high from ``uic``; CLK keeps 0.5 ns edges (2 ns edges stop ngspice,
+       see the timestep note).
+     - ``dc_tracking`` at every corner
+     - start converges; rare stops about 4 ns after a falling clock edge remain, see the breakpoint note
+   * - L5
+     - The DWA order check printed 0 after its transient had stopped early.
+     - medium
+     - Every check of a modulator run prints no figure when the run ends early or a measure
+       fails.
+     - ``tests/test_sdm_checks.py`` (truncated run, logic that never drove)
+     - done
+   * - L6
+     - One offset sample takes about 9 CPU-minutes, so the 40-sample row never gets a value.
+     - medium
+     - All seven thresholds found at once, each comparator from its own source.
+     - ``quantizer_offset``, 40 samples at ss_cold
+     - 8 clocks a sample; about 55 s of CPU a sample
+   * - L7
+     - ``ota2_ac`` has no operating point in the frozen states, because the comparator top plates
+       float.
+     - medium
+     - The bench gives every node 1 TOhm to ground (``rshunt``).
+     - ``ota2_ac`` at every corner
+     - done; 85.4 deg and 78.0 deg at tt
+   * - L8
+     - OTA1 in-band thermal noise is 17 to 22 uV against the 12.6 uV budget.
+     - low
+     - A project row; the model's SNDR with this estimate decides.
+     - ``ota1_noise``; ``model_sndr``
+     - open; see ``signoff/pending``
+   * - L9
+     - A run whose logic library did not load prints figures as if measured.
+     - medium
+     - ``bench/sdm_post.tcl`` fails the run on the load messages; the checks print no figure when
+       the logic drove no selection line; ``make sim`` builds the library first.
+     - ``tests/test_sdm_post.py``, ``tests/test_sdm_checks.py``
+     - done
+   * - L10
+     - The counts did not give the claimed CPU time; CI would exceed 100 minutes on 2 cores.
+     - medium
+     - At most 700 MOS and 150 time points a clock.
+     - ``mos_count``, ``points_per_clock``; CI wall time in the README
+     - points per clock about 245, over the 150 budget (open)
+   * - L11
+     - A DOUT check from the start fails on a correct circuit, because RST holds DOUT at 0 while
+       the DAC switches.
+     - medium
+     - The check starts at the first fall of p2d after RST falls and prints how many clocks it
+       compared.
+     - ``dout_errors`` with ``dout_clocks``; ``tests/test_sdm_checks.py``
+     - done
+   * - L12
+     - A 70-MOS clock generator leaves about 0.7 ns of gap at fast and cold.
+     - low
+     - Delay stages of one inverter into a cap_cmim; rows on the gap and the p1-to-p1d lag.
+     - ``clock_nonoverlap``, ``clock_lag`` at every corner; ``make crossings``
+     - done; gap 1.63 ns and lag 0.33 ns worst (ff_hot)

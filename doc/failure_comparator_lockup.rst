@@ -13,8 +13,7 @@ latch that does not decide in one clock gets no reset and no taps, so it samples
 difference again and stays undecided. Floating top plates can also drift until the latch stops
 working.
 
-The top-plate reset now also closes at p2d when the latch is still undecided, so the top plates
-are refreshed in every clock. The input and tap switches still follow the decision, and the
-lock-up at ss_cold and 0 V remains in the latest sign-off run. The DC-tracking row at that point
-and the DWA order row stay on the list of open items until the gating has a bounded fallback for
-the input and tap switches too.
+That comparator is replaced. The new one ends in a set-reset stage, so thp and thn are always
+complementary and every unit is on one reference, its switches run on the phases, and the logic
+captures its decision as p2 rises. The DC-tracking runs check the rails and the DWA order clock by
+clock (``dwa_rail_errors``, ``dwa_order_errors``).
