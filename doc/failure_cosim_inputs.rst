@@ -19,6 +19,6 @@ output, so d_cosim has nothing to answer and no step to cut. The selection arriv
 after p2 rises, near the rise of p2d. A unit that moves after p2d moves once, and its charge
 settles within p2.
 
-The logic's delay in d_cosim is 0.5 ns. At 0.1 ns d_cosim cut the analog step at almost every
-capture, and ngspice stopped with "timestep too small" at a clock edge after 10 clocks; at 1 ns
-the same happened after 13 clocks.
+The logic's delay in d_cosim is 0.5 ns. Runs with 0.1 ns and 1 ns stopped at the 10th and
+13th clock edge, but those stops came from the clock source's breakpoints (see the breakpoint
+note), so they say nothing about the delay.
