@@ -41,6 +41,15 @@ pytest:
 crossings:
 	tclsh bench/crossings.tcl
 
+# DWA logic: testbench and reset test in Icarus, and the stock OpenROAD flow in build/flow
+.PHONY: logic_bench logic_flow
+
+logic_bench:
+	tclsh bench/logic_bench.tcl
+
+logic_flow:
+	tclsh flow/run.tcl
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

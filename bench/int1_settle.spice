@@ -92,6 +92,21 @@ let v1_step_v = v1_final - v1_start
 echo "v1_step_v = $&v1_step_v"
 echo "t_settle_us = $&t_settle_us"
 
+* Estimate the step left at the end of p2 from the geometric tail of the last 0.6 us
+* A tail that no longer shrinks is numerical noise, and its last change is taken as the bound.
+let t_tail_a = t_final - 0.6e-6
+let t_tail_b = t_final - 0.3e-6
+meas tran v1_tail_a find v1 at=$&t_tail_a
+meas tran v1_tail_b find v1 at=$&t_tail_b
+let change_a = v1_tail_b - v1_tail_a
+let change_b = v1_final - v1_tail_b
+let residual = abs(change_b)
+if abs(change_b) < abs(change_a)
+  let residual = change_b*change_b/abs(change_a - change_b)
+end
+let settle_error = residual/abs(v1_step_v)
+echo "settle_error = $&settle_error"
+
 * stop here, because batch mode would otherwise run the netlist's transient again
 quit
 .endc

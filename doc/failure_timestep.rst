@@ -25,3 +25,29 @@ The revised modulator (set-reset comparators, shared DAC drivers, the leaner clo
 was run once more with 2 ns edges on CLK. At +0.25 V it stopped at the 10th clock edge at tt,
 ss_cold and ff_hot alike, and without the logic bridges it stopped at "vinp" at the same edge.
 With 0.5 ns edges the same run at tt finished its 116 clocks, so the benches keep 0.5 ns.
+
+Failed steps across the clock generator's snap
+----------------------------------------------
+
+With every block in place, 9 of the 12 DC-tracking runs still stopped, always between 1.5 and
+2.5 ns after a fall of the clock, and always at the same state of the clock generator: the
+gap inverter's input ramping slowly on its capacitor, and the sharpening inverter, the p1 drivers
+and ``lat`` (seven latches regenerating) about to snap. Runs saved from 20 ns before the stop
+showed why:
+
+- ngspice grows the step on the slow ramp (0.36, 0.59, 0.64 ns) and then tries one step across
+  the snap. Newton fails, as it should.
+- Every retry then fails too, down to 1e-18 s, with "cause unrecorded" or "trouble with node
+  vinp". The accepted point itself is sound: a breakpoint placed 0.04 ns after it let the same
+  run continue. The PSP devices are compiled Verilog-A, which ngspice evaluates from the last
+  Newton iterate with no prediction from the accepted points, so every retry starts from the
+  failed iterate.
+- More Newton iterations (3 to 500), KLU, a tighter pivot tolerance, a series resistance of 0
+  or 55 mOhm in cap_cmim and 20 fF to 2 pF on the input pins did not cure it; 2 pF on the
+  input pins only moved the stop.
+
+The benches now place breakpoints every 0.2 ns from 1.0 to 4.8 ns after each fall of the clock
+(``bench/sdm_fixture.spice``), so no step spans the snap. A spacing of 0.5 ns from 1.9 ns still
+stopped the ff_hot run at +0.25 V, whose snap comes at 1.6 ns. With the guard, every DC-tracking
+run of the sign-off configuration finished. The guard costs accepted time points (see
+``doc/failure_points_per_clock.rst``).

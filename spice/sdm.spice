@@ -58,11 +58,14 @@ AIN [ thp0 thp1 thp2 thp3 thp4 thp5 thp6 thn0 thn1 thn2 thn3 thn4 thn5 thn6 p2 p
 + to_digital
 .model to_digital adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=0.1n fall_delay=0.1n)
 
-* Give the logic a delay of 0.5 ns, a register's clock-to-output delay and its wiring
+* Give the logic a delay of 2 ns
+* The routed logic takes up to 1.6 ns from the rise of p2 to selp and seln at the slow corner
+* (flow/run.tcl), so the co-simulation selects the units that late and a unit may first follow p2d
+* to its old reference and then move once.
 ADWA [ thp0_d thp1_d thp2_d thp3_d thp4_d thp5_d thp6_d thn0_d thn1_d thn2_d thn3_d thn4_d thn5_d thn6_d p2_d p2d_d reset_d enable_d ]
 + [ selp0_d selp1_d selp2_d selp3_d selp4_d selp5_d selp6_d seln0_d seln1_d seln2_d seln3_d seln4_d seln5_d seln6_d dout0_d dout1_d dout2_d ]
 + null dwa_logic
-.model dwa_logic d_cosim(simulation="$ROOT/build/dwa_cosim.so" delay=0.5n)
+.model dwa_logic d_cosim(simulation="$ROOT/build/dwa_cosim.so" delay=2n)
 AOUT [ selp0_d selp1_d selp2_d selp3_d selp4_d selp5_d selp6_d seln0_d seln1_d seln2_d seln3_d seln4_d seln5_d seln6_d dout0_d dout1_d dout2_d ]
 + [ selp0 selp1 selp2 selp3 selp4 selp5 selp6 seln0 seln1 seln2 seln3 seln4 seln5 seln6 DOUT0 DOUT1 DOUT2 ]
 + to_analog
