@@ -94,57 +94,23 @@ let last = length(frequency)-1
 let ktc_ratio = rcheck_v2[last]/($kt/$ccheck)
 set ktc_ratio = "$&ktc_ratio"
 
-echo "ota1_noise: sampling-capacitor noise from 4 Hz"
+* Write each run's noise totals for bench/noise_post.tcl, which adds up the OTA's own
+* devices whatever the netlist calls them. ngspice cannot list a plot's vectors, and the
+* extracted OTA's devices are numbered, not named as in the schematic.
+set filetype = ascii
+
+echo "ota1_noise: sampling-capacitor noise from 4 Hz to fs/2 and beyond"
 noise v(xsc.topn,xsc.topp) VNOISE dec 20 4 1g 1
-setplot noise3
+write noise_wide.raw
 
-* Add up the OTA's own devices, flicker apart
-let total = 0*frequency
-let flicker = 0*frequency
-set pmos_devices = ( xmb xmt xmsp xmsn xmip xmin xmdp xmdn xmbtp xmbfp xmbrp xmbtn xmbfn xmbrn xmla xmpb )
-set nmos_devices = ( xmkp xmkn xmcp xmcn xmbdp xmbmp xmbdn xmbmn xmnb xmcr xmlb )
-foreach device $pmos_devices
-  let piece = onoise_n.xa.{$device}.nsg13_lv_pmos
-  let total = total+piece^2
-  let piece = onoise_n.xa.{$device}.nsg13_lv_pmos_flicker
-  let flicker = flicker+piece^2
-end
-foreach device $nmos_devices
-  let piece = onoise_n.xa.{$device}.nsg13_lv_nmos
-  let total = total+piece^2
-  let piece = onoise_n.xa.{$device}.nsg13_lv_nmos_flicker
-  let flicker = flicker+piece^2
-end
-let thermal = total-flicker
+* Sweep the band linearly, because a decade sweep ends short of 5 kHz
+echo "ota1_noise: sampling-capacitor noise from 4 Hz to 5 kHz"
+noise v(xsc.topn,xsc.topp) VNOISE lin 250 4 5k 1
+write noise_band.raw
 
-* Both figures are the OTA's own noise on the sampling capacitors' top plates, which
-* follow the summing nodes through the p2 switches, referred 1:1 to the modulator
-* input. Flicker: at low frequency this voltage adds to the sampled input in each
-* charge transfer, so it is integrated from 4 Hz to 5 kHz. Thermal: the capacitors hold
-* it at the end of p2, so it is sampled and spread evenly up to fs/2, and 1/OSR of it
-* (OSR 25.6) falls in band.
-let band = frequency le 5e3
-let flicker_v2 = integ(flicker*band)
-let thermal_v2 = integ(thermal)
-let all_v2 = integ(onoise_spectrum^2)
-let last = length(frequency)-1
-let flicker_uv = sqrt(flicker_v2[last])*1e6
-let thermal_uv = sqrt(thermal_v2[last]/25.6)*1e6
-let k = 0
-while frequency[k] lt 100e3
-  let k = k+1
-end
-let density_nv = sqrt(thermal[k])*1e9
-let bandwidth_mhz = thermal_v2[last]/thermal[k]/1e6
-let ota_share = thermal_v2[last]/all_v2[last]
-
-echo "thermal_uv = $&thermal_uv"
-echo "flicker_uv = $&flicker_uv"
-echo "thermal_density_nv = $&density_nv"
-echo "noise_bandwidth_mhz = $&bandwidth_mhz"
-echo "ota_share = $&ota_share"
 echo "outcm_v = $outcm"
 echo "rppd_ktc_ratio = $ktc_ratio"
+echo "ota1_noise: noise totals written"
 .endc
 
 .end

@@ -49,14 +49,15 @@ every row that is still open.
      - No added output load. Input devices of at least 40 um\ :sup:`2` each. Thermal and flicker
        noise budgets of 0.16e-9 and 0.2e-9 V\ :sup:`2`.
      - ``ota1_noise`` down to 4 Hz
-     - bench built; flicker 11.5 uV met, thermal 19.7 uV over budget (open)
+     - met on the extracted OTA after 1.5 pF was placed across its outputs, which reverses the
+       fix's "no added output load" (``doc/failure_ota1_noise.rst``)
    * - R5
      - No figure depends on g1 or g2, so a wrong integrating capacitor passes every DC row.
      - high
      - The model takes g1, g2, thresholds, span, gains and settling errors from transistor runs.
        ``dc_tracking`` prints the rms of its codes.
      - ``dc_tracking`` (``code_rms``); planted fault on Ci2 with the model
-     - code rms printed; model and fault not built (open)
+     - done; the model's ``model_sndr`` catches Ci2 drawn with two units
    * - R6
      - Phase margin checked only in the integration state; in the sampling state the feedback
        factor rises and the margin falls by about 15 degrees.
@@ -134,7 +135,8 @@ every row that is still open.
      - Supplies ramp with RST high from ``uic``; CLK keeps 0.5 ns edges (2 ns edges stop ngspice,
        see the timestep note).
      - ``dc_tracking`` at every corner
-     - start converges; rare stops about 4 ns after a falling clock edge remain, see the breakpoint note
+     - done; the stops after the clock falls are cured by the step guard of the timestep note,
+       and every DC-tracking run finishes
    * - L5
      - The DWA order check printed 0 after its transient had stopped early.
      - medium
@@ -173,7 +175,8 @@ every row that is still open.
      - medium
      - At most 700 MOS and 150 time points a clock.
      - ``mos_count``, ``points_per_clock``; CI wall time in the README
-     - points per clock about 245, over the 150 budget (open)
+     - 309 to 332 points a clock with the step guard, over the 150 budget (open, three recorded
+       attempts)
    * - L11
      - A DOUT check from the start fails on a correct circuit, because RST holds DOUT at 0 while
        the DAC switches.

@@ -105,7 +105,7 @@ proc from_above {net x} {
 }
 
 proc block_rows {x0 y0 port_nets} {
-    global rows above pitch half geometry trunk_x track_y block_top block_left block_bottom
+    global rows above pitch half geometry trunk_x track_y block_top block_left block_bottom block_right
     set block_bottom $y0
     set gap [u 1.0]
 
@@ -190,6 +190,10 @@ proc block_rows {x0 y0 port_nets} {
         set y [expr {$top + [u 1.6]}]
     }
     set block_top $y
+    set block_right $dx
+    foreach row_place $placed {
+        set block_right [expr {max($block_right, $dx + [lindex $row_place 2] + [u 1.1])}]
+    }
 
     # Draw devices, taps and wells
     foreach row_place $placed rb $row_base {
@@ -331,6 +335,31 @@ proc mos {name model w l nf d g s} {
     return [list $name $model $w $l $nf $cols [lrepeat $nf $g]]
 }
 
+# Capacitor with both plates dropped to Metal4 below it: the bottom plate through a
+# Metal5 tab, the top plate through a TopMetal1 tab onto its own Metal5 island
+proc cap_cell {w} {
+    return [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+}
+
+proc cap_drops {w cx cy floor} {
+    global half
+    set plate [expr {[u $w] / 2 + [u 0.6]}]
+    set inner [expr {[u $w] / 2 - [u 0.2]}]
+    set xb [expr {$cx - [u $w] / 4}]
+    set xt [expr {$cx + [u $w] / 4}]
+    set bottom [expr {$cy - $plate}]
+    rect m5 [expr {$xb - [u 0.4]}] [expr {$bottom - [u 1.2]}] [expr {$xb + [u 0.4]}] $bottom
+    via via4 $xb [expr {$bottom - [u 0.8]}]
+    rect m4 [expr {$xb - $half}] $floor [expr {$xb + $half}] [expr {$bottom - [u 0.6]}]
+    set island [expr {$bottom - [u 1.2]}]
+    rect m6 [expr {$xt - [u 0.82]}] [expr {$island - [u 1.64]}] [expr {$xt + [u 0.82]}] [expr {$cy - $inner + [u 0.5]}]
+    rect m5 [expr {$xt - [u 0.82]}] [expr {$island - [u 2.6]}] [expr {$xt + [u 0.82]}] $island
+    via via5 $xt [expr {$island - [u 0.82]}] [u 0.31]
+    via via4 $xt [expr {$island - [u 2.2]}]
+    rect m4 [expr {$xt - $half}] $floor [expr {$xt + $half}] [expr {$island - [u 2.0]}]
+    return [expr {$island - [u 2.6]}]
+}
+
 # Folded-cascode OTA
 block_begin ota
 row nmos [list \
@@ -358,7 +387,7 @@ row pmos [list \
     [mos XMBRN sg13_lv_pmos 4 1 1 mirrorn vref boostn]]
 row pmos [list \
     [mos XMB sg13_lv_pmos 16 4 1 ibias ibias vdda] \
-    [mos XMT sg13_lv_pmos 64 4 4 tail ibias vdda] \
+    [mos XMT sg13_lv_pmos 128 4 8 tail ibias vdda] \
     [mos XMSP sg13_lv_pmos 16 4 1 midp ibias vdda] \
     [mos XMSN sg13_lv_pmos 16 4 1 midn ibias vdda] \
     [mos XMBTP sg13_lv_pmos 4 4 1 boostp ibias vdda] \
@@ -366,35 +395,35 @@ row pmos [list \
     [mos XMLA sg13_lv_pmos 8 4 1 nbias ibias vdda] \
     [mos XMPB sg13_lv_pmos 1.5 4 1 pcas pcas vdda]]
 set ota_ports {inp inn outp outn cmc ibias vdda vss}
-block_rows [u 1] 0 $ota_ports
+
+# Output load capacitors in a row above the devices, one each way across the outputs
+set ota_caps [list {outn outp 22.36} {outp outn 22.36}]
+set x 0
+set ota_cap_x {}
+foreach c $ota_caps {
+    lassign $c top bottom w
+    set plate [expr {[u $w] / 2 + [u 0.6]}]
+    set cx [expr {$x + $plate}]
+    lappend ota_cap_x $cx
+    from_above $bottom [expr {$cx - [u $w] / 4}]
+    from_above $top [expr {$cx + [u $w] / 4}]
+    set x [expr {$cx + $plate + [u 3]}]
+}
+set dx [block_rows [u 1] 0 $ota_ports]
+set floor $block_top
+foreach c $ota_caps cx $ota_cap_x {
+    set w [lindex $c 2]
+    set cy [expr {$floor + [u 5] + [u $w] / 2 + [u 0.6]}]
+    box values 0 0 0 0
+    getcell [cap_cell $w] child 0 0 parent [expr {$dx + $cx}] $cy
+    cap_drops $w [expr {$dx + $cx}] $cy $floor
+    set block_top [expr {max($block_top, $cy + [u $w] / 2 + [u 1])}]
+    set block_right [expr {max($block_right, $dx + $cx + [u $w] / 2 + [u 1])}]
+}
+set ota_right $block_right
 block_end $ota_ports top
 save ota
 gds write $out/ota.gds
-
-# Capacitor with both plates dropped to Metal4 below it: the bottom plate through a
-# Metal5 tab, the top plate through a TopMetal1 tab onto its own Metal5 island
-proc cap_cell {w} {
-    return [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
-}
-
-proc cap_drops {w cx cy floor} {
-    global half
-    set plate [expr {[u $w] / 2 + [u 0.6]}]
-    set inner [expr {[u $w] / 2 - [u 0.2]}]
-    set xb [expr {$cx - [u $w] / 4}]
-    set xt [expr {$cx + [u $w] / 4}]
-    set bottom [expr {$cy - $plate}]
-    rect m5 [expr {$xb - [u 0.4]}] [expr {$bottom - [u 1.2]}] [expr {$xb + [u 0.4]}] $bottom
-    via via4 $xb [expr {$bottom - [u 0.8]}]
-    rect m4 [expr {$xb - $half}] $floor [expr {$xb + $half}] [expr {$bottom - [u 0.6]}]
-    set island [expr {$bottom - [u 1.2]}]
-    rect m6 [expr {$xt - [u 0.82]}] [expr {$island - [u 1.64]}] [expr {$xt + [u 0.82]}] [expr {$cy - $inner + [u 0.5]}]
-    rect m5 [expr {$xt - [u 0.82]}] [expr {$island - [u 2.6]}] [expr {$xt + [u 0.82]}] $island
-    via via5 $xt [expr {$island - [u 0.82]}] [u 0.31]
-    via via4 $xt [expr {$island - [u 2.2]}]
-    rect m4 [expr {$xt - $half}] $floor [expr {$xt + $half}] [expr {$island - [u 2.0]}]
-    return [expr {$island - [u 2.6]}]
-}
 
 # Switched-capacitor common-mode feedback
 block_begin cmfb
@@ -610,7 +639,8 @@ gds write $out/sc1.gds
 cellname create integ1
 load integ1
 set origin(ota) [list [u 60] 0]
-set origin(cmfb) [list [u 144] [expr {[lindex $port_at(ota,vdda) 1] - [lindex $port_at(cmfb,vdda) 1]}]]
+# Keep the common-mode loop clear of the amplifier's widest row
+set origin(cmfb) [list [expr {max([u 144], [lindex $origin(ota) 0] + $ota_right + [u 4])}] [expr {[lindex $port_at(ota,vdda) 1] - [lindex $port_at(cmfb,vdda) 1]}]]
 set shared {sump sumn outp outn cmc p1 p2 vdda vss}
 set channel [expr {[lindex $port_at(ota,vdda) 1] + [u 1]}]
 set origin(sc1) [list 0 [expr {$channel + [llength $shared] * $pitch + [u 1]}]]

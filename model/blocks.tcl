@@ -44,9 +44,11 @@ proc blocks::deck {bench name {parameters {}}} {
             if {$cell in $leaves} {
                 continue
             }
-            set line ".include [file join $root spice $cell.spice]"
-        } elseif {[regexp {^\.include\s+(\S+)$} $line -> file] && [file pathtype $file] eq "relative"} {
-            set line ".include [file join $root bench $file]"
+            set line [parent $cell]
+        } elseif {[regexp {^\s*\.include\s+(\S+)$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set handle [open [file join $root bench $file]]
+            set line [string map [list {$ROOT} $root] [read -nonewline $handle]]
+            close $handle
         }
         if {[string trim $line] eq ".end"} {
             lappend output ".param vdd=[environment SIGNOFF_VDD]"
@@ -62,6 +64,27 @@ proc blocks::deck {bench name {parameters {}}} {
     puts $handle [join $output "\n"]
     close $handle
     return $path
+}
+
+# Inline a parent cell and the parents it includes, as signoff does, so that $ROOT names the
+# project and the leaf cells come from the netlist
+proc blocks::parent {cell} {
+    variable root
+    variable leaves
+    set handle [open [file join $root spice $cell.spice]]
+    set lines [split [read -nonewline $handle] "\n"]
+    close $handle
+    set output {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\w+)\.spice} $line -> child]} {
+            if {$child ni $leaves} {
+                lappend output [parent $child]
+            }
+            continue
+        }
+        lappend output [string map [list {$ROOT} $root] $line]
+    }
+    return [join $output "\n"]
 }
 
 # Load the kit's compiled models in every ngspice run of this folder
@@ -81,7 +104,10 @@ proc blocks::run {deck required} {
     set directory [environment SIGNOFF_DIR]
     set log [file rootname $deck].log
     puts "model: running [file tail $deck]"
+    set here [pwd]
+    cd $directory
     set status [catch {exec env SPICE_USERINIT_DIR=$directory ngspice -b $deck > $log 2>@1} message]
+    cd $here
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -223,6 +249,23 @@ proc blocks::gaussian {} {
     return [expr {sqrt(-2.0 * log($first)) * cos(2.0 * acos(-1) * $second)}]
 }
 
+# OTA thermal noise: the deck writes its noise totals, and the post script adds up the OTA's own
+# devices from them and from the deck's log, which it reads as run.log
+proc blocks::noise {} {
+    variable root
+    set directory [environment SIGNOFF_DIR]
+    run [deck ota1_noise.spice ota1_noise] {}
+    file copy -force [file join $directory ota1_noise.log] [file join $directory run.log]
+    if {[catch {exec tclsh [file join $root bench noise_post.tcl] xa $directory 2>@1} output]} {
+        fail "noise_post.tcl: $output"
+    }
+    if {![regexp -line {^thermal_uv = ([-+0-9.eE]+)$} $output -> thermal] || ![string is double -strict $thermal]} {
+        fail "noise_post.tcl printed no thermal_uv"
+    }
+    puts "model: OTA thermal noise $thermal uV in band"
+    return [dict create thermal_uv $thermal]
+}
+
 # Reference span at the pins: the ladder's current through 10 ohm a pin
 proc blocks::reference {} {
     set directory [environment SIGNOFF_DIR]
@@ -280,7 +323,7 @@ proc blocks::parameters {path {with_noise 1}} {
     # kT/C of both sampling phases, spread evenly up to half the clock
     set noise_sigma 0.0
     if {$with_noise} {
-        set noise [run [deck ota1_noise.spice ota1_noise] {thermal_uv}]
+        set noise [noise]
         if {[dict get $noise thermal_uv] <= 0} {
             fail "ota1_noise.spice printed no thermal noise"
         }

@@ -4,7 +4,7 @@
 
 * Mirror the bias current, 0.5 uA for each 4 um of width
 XMB ibias ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; takes the 2 uA sunk at ibias
-XMT tail ibias vdda vdda sg13_lv_pmos w=64u l=4u ng=4 as=16.96p ad=12.16p ps=98.12u pd=65.52u ; 8 uA tail, 0.3 V left at ss_cold
+XMT tail ibias vdda vdda sg13_lv_pmos w=128u l=4u ng=8 as=29.12p ad=24.32p ps=163.64u pd=131.04u ; 16 uA tail, 0.24 V left at ss_cold, gm to settle into the load capacitors below
 XMSP midp ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 2 uA a branch keeps the loads' flicker small
 XMSN midn ibias vdda vdda sg13_lv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; as XMSP
 
@@ -13,7 +13,7 @@ XMIP foldn inp tail vdda sg13_lv_pmos w=40u l=2.5u ng=2 as=13.6p ad=7.6p ps=81.3
 XMIN foldp inn tail vdda sg13_lv_pmos w=40u l=2.5u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; as XMIP
 
 * Sink the folded current under common-mode control
-XMKP foldp cmc vss vss sg13_lv_nmos w=32u l=8u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 6 uA, wide enough to saturate near 0.12 V, 256 um^2 for flicker
+XMKP foldp cmc vss vss sg13_lv_nmos w=32u l=8u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; 10 uA, wide enough to saturate near 0.12 V, 256 um^2 for flicker
 XMKN foldn cmc vss vss sg13_lv_nmos w=32u l=8u ng=2 as=10.88p ad=6.08p ps=65.36u pd=32.76u ; as XMKP
 
 * Cascode the outputs
@@ -45,5 +45,10 @@ XMCR pcas nbias vref vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMLB vref nbias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copies XMNB, in triode at vref
 XMPB pcas pcas vdda vdda sg13_lv_pmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; leaves 0.13 to 0.2 V on XMSP and XMSN
 
+* Load the outputs differentially. The summing-node noise that the sampling capacitors
+* keep falls with the load, and the loads do not slow the common-mode loop. Two plates
+* each way keep both outputs equal.
+XCDP outp outn cap_cmim w=22.36u l=22.36u ; 0.75 pF, with XCDN 1.5 pF across the outputs for 12.6 uV
+XCDN outn outp cap_cmim w=22.36u l=22.36u
 
 .ends ota
