@@ -73,7 +73,8 @@ model, fed by block runs at the same corner. Runs:
 - B: ``signoff run`` of a configuration holding the OTA, noise and settling benches of
   ``signoff/orcavel.toml``, and ``signoff run signoff/integ1.toml``, on the released first OTA.
 - C: the sign-off run of the previous release, for blocks that have not changed since.
-- D: ``signoff sim`` of ``model_sndr`` at one corner, on the released sources.
+- D: ``signoff sim`` of ``model_sndr`` at tt and ff_hot, and of ``model_agreement`` at tt and
+  +0.25 V, on the released sources.
 - E: ``tclsh flow/run.tcl`` and ``tclsh bench/logic_bench.tcl``, on the released logic.
 
 .. list-table::
@@ -87,13 +88,13 @@ model, fed by block runs at the same corner. Runs:
      - Run
    * - dc_tracking_tt, dc_tracking
      - within +-0.25 LSB
-     - DC_WORST
-     - DC_CORNER
+     - +0.025 LSB worst; -0.0001 to +0.0034 LSB at tt
+     - ff_hot, 0 V
      - extracted
      - A
    * - power
      - at most 450 uW
-     - POWER
+     - 84.4 uW
      - tt
      - extracted
      - A
@@ -153,15 +154,22 @@ model, fed by block runs at the same corner. Runs:
      - C
    * - model_sndr
      - at least 64 dB
-     - SNDR_VALUE
-     - SNDR_CORNER
+     - 69.5 dB, worst of three noise seeds; no figure at ff_hot, where the quantizer's threshold
+       search does not finish (open)
+     - tt
      - model
      - D
    * - dwa_gain (stretch)
      - at least 15 dB
-     - DWA_VALUE
-     - SNDR_CORNER
+     - 31.7 dB
+     - tt
      - model
+     - D
+   * - model_agreement
+     - within +-0.1 LSB
+     - -0.031 LSB at +0.25 V
+     - tt
+     - model against extracted
      - D
    * - logic_bench, logic_reset
      - 0
@@ -177,13 +185,13 @@ model, fed by block runs at the same corner. Runs:
      - E
    * - reset_recovery, overload_recovery
      - at most 32 clocks
-     - RECOVERY
-     - tt, ss_cold
+     - no figure: the ss_cold run stops with "timestep too small" in the overload (open)
+     - ss_cold
      - extracted
      - A
    * - points_per_clock
      - at most 150
-     - PPC (open)
+     - 308 to 333 (open, three recorded attempts)
      - all
      - extracted
      - A

@@ -51,3 +51,6 @@ The benches now place breakpoints every 0.2 ns from 1.0 to 4.8 ns after each fal
 stopped the ff_hot run at +0.25 V, whose snap comes at 1.6 ns. With the guard, every DC-tracking
 run of the sign-off configuration finished. The guard costs accepted time points (see
 ``doc/failure_points_per_clock.rst``).
+
+The recovery bench at ss_cold still stops, 1.35 clocks into its 0.5 V overload and 0.39 us after
+a fall of the clock, outside the guard's window. It is open in ``signoff/pending``.

@@ -46,14 +46,14 @@ and the plots. In short, on the released sources:
 
 | row | limit | value | source |
 |---|---|---|---|
-| dc_tracking_tt, dc_tracking | within +-0.25 LSB | DC_SHORT | transistors, first integrator extracted |
-| power | at most 450 uW | POWER at tt | transistors |
+| dc_tracking_tt, dc_tracking | within +-0.25 LSB | +0.025 LSB worst (ff_hot), all 12 runs | transistors, first integrator extracted |
+| power | at most 450 uW | 84.4 uW at tt | transistors |
 | ota1_gain, ota1_pm, int1_settling | 60 dB, 60 deg, 1.5 us | 77.6 dB, 86.2 deg, 1.15 us worst | extracted |
 | ota1 thermal and flicker noise | 12.6 uV, 14.1 uV | 11.6 uV, 12.7 uV worst | extracted, estimates from .noise |
 | quantizer_offset | at most 30 mV | 37.5 mV worst of 40 samples (open) | schematic |
-| model_sndr | at least 64 dB | SNDR_SHORT | model |
+| model_sndr | at least 64 dB | 69.5 dB at tt; no figure at ff_hot (open) | model |
 | logic rows | 0 failures and violations, no negative slack | met, 0.111 ns setup slack | RTL and routed logic |
-| points_per_clock | at most 150 | PPC (open) | transistors |
+| points_per_clock | at most 150 | 308 to 333 (open) | transistors |
 
 One DC-tracking run of 116 clocks simulates 608 MOS (ota, cmfb and sc1 extracted). The step
 guard of `doc/failure_timestep.rst` lets every run finish and costs time points, so a run takes
