@@ -17,3 +17,32 @@ Three timings of the set-reset comparator were tried in the whole modulator.
   through p2, is the design in ``spice/comparator.spice``. Its decision bench misses at ff_hot
   and ss_cold (see ``signoff/pending``), so the next change is a latch whose strobe ends before
   the top plates are reset and that never regenerates from a balanced start.
+
+The miss at ff_hot
+------------------
+
+At ff_hot no single comparator fails: the threshold search ends at its range at comparators 1,
+2, 5, 6 and 7, and comparator 4 flips every clock. The precharge at the start of p1 lifts the
+floating top plates by 0.55 V, to 1.54 V, above VDDA (1.32 V), and the 0.5/0.5 um reset PMOS then
+leaks through its channel (4.3 nA early in p1). At comparator 7, 32 mV below its threshold, the
+difference of the top plates decayed from -19.6 to -2.1 mV before the strobe, less than the
+latch's memory of its last decision. Two changes were tried in schematic runs; neither has yet
+been run through the modulator with the step guard of ``doc/failure_timestep.rst``, so the
+released comparator is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Decision margin, tt, ss_cold, ss_hot, ff_hot (ns)
+     - quantizer_offset, ss_cold
+     - Modulator at tt, 0 V, before the step guard
+   * - Strobe devices above the input pair, buffered latch outputs, ratioed set-reset stage
+       (32 MOS)
+     - 2.01, 3.89, 3.70, 1.09
+     - no search finished in the first two samples
+     - ran 116 clocks, 227 points a clock
+   * - Top-plate reset PMOS of 0.15/4 um, leaking 0.17 nA instead of 2.2 nA
+     - 2.49, 4.61, 4.51, 1.48
+     - 16.5 to 37.5 mV, 3 of 40 samples over 30 mV
+     - stopped at clock 44.5, about 3 ns after a fall of the clock

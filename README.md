@@ -55,7 +55,7 @@ and the plots. In short, on the released sources:
 | logic rows | 0 failures and violations, no negative slack | met, 0.111 ns setup slack | RTL and routed logic |
 | points_per_clock | at most 150 | 308 to 333 (open) | transistors |
 
-One DC-tracking run of 116 clocks simulates 608 MOS (ota, cmfb and sc1 extracted). The step
+One DC-tracking run of 116 clocks simulates 616 MOS (ota, cmfb and sc1 extracted). The step
 guard of `doc/failure_timestep.rst` lets every run finish and costs time points, so a run takes
 about 10 CPU-minutes at tt, twice the plan's budget.
 
