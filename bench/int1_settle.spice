@@ -81,16 +81,21 @@ let half = 0.5*vecmax(v(vdda))
 let v1 = v(v1p) - v(v1n)
 let t_begin = 4.5*tclk - 50e-9
 let t_final = 5*tclk - 30e-9
+let missing = -1e30
+let t_p2 = missing
+let v1_start = missing
+let v1_final = missing
+let t_last = missing
+let v1_tail_a = missing
+let v1_tail_b = missing
 meas tran t_p2 when v(p2)=$&half rise=1 from=$&t_begin
 meas tran v1_start find v1 at=$&t_begin
 meas tran v1_final find v1 at=$&t_final
 let error = abs(v1 - v1_final)
 let band = 1e-3*0.4
-meas tran t_last when error=$&band fall=last from=$&t_p2 to=$&t_final
-let t_settle_us = (t_last - t_p2)*1e6
-let v1_step_v = v1_final - v1_start
-echo "v1_step_v = $&v1_step_v"
-echo "t_settle_us = $&t_settle_us"
+if t_p2 ne missing
+  meas tran t_last when error=$&band fall=last from=$&t_p2 to=$&t_final
+end
 
 * Estimate the step left at the end of p2 from the geometric tail of the last 0.6 us
 * A tail that no longer shrinks is numerical noise, and its last change is taken as the bound.
@@ -98,14 +103,26 @@ let t_tail_a = t_final - 0.6e-6
 let t_tail_b = t_final - 0.3e-6
 meas tran v1_tail_a find v1 at=$&t_tail_a
 meas tran v1_tail_b find v1 at=$&t_tail_b
-let change_a = v1_tail_b - v1_tail_a
-let change_b = v1_final - v1_tail_b
-let residual = abs(change_b)
-if abs(change_b) < abs(change_a)
-  let residual = change_b*change_b/abs(change_a - change_b)
+
+* Print the figures only when every measure worked
+let measured = (t_p2 ne missing) and (v1_start ne missing) and (v1_final ne missing)
+let measured = measured and (t_last ne missing) and (v1_tail_a ne missing) and (v1_tail_b ne missing)
+if measured
+  let t_settle_us = (t_last - t_p2)*1e6
+  let v1_step_v = v1_final - v1_start
+  let change_a = v1_tail_b - v1_tail_a
+  let change_b = v1_final - v1_tail_b
+  let residual = abs(change_b)
+  if abs(change_b) < abs(change_a)
+    let residual = change_b*change_b/abs(change_a - change_b)
+  end
+  let settle_error = residual/abs(v1_step_v)
+  echo "v1_step_v = $&v1_step_v"
+  echo "t_settle_us = $&t_settle_us"
+  echo "settle_error = $&settle_error"
+else
+  echo "int1_settle: a measure failed, so the bench prints no figure"
 end
-let settle_error = residual/abs(v1_step_v)
-echo "settle_error = $&settle_error"
 
 * stop here, because batch mode would otherwise run the netlist's transient again
 quit
