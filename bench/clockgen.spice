@@ -56,12 +56,9 @@ XD high high high high low low low low low low low high high high p2d
 + vload 0 dac_driver
 
 * Stand in for the seven comparators and the quantizer wiring
-* The comparator is still changing, so each phase gets twice the 61 to 84 fF that the present
-* seven comparators and their wires draw (charge of a full swing at tt).
-XCQ_p1d p1d 0 cparasitic c=140f
-XCQ_p1db p1db 0 cparasitic c=170f
+* Each phase gets about twice the gate and wire capacitance that the seven comparators put on it.
 XCQ_p2b p2b 0 cparasitic c=110f
-XCQ_p2d p2d 0 cparasitic c=140f
+XCQ_p2d p2d 0 cparasitic c=170f
 XCQ_p2db p2db 0 cparasitic c=170f
 XCQ_lat lat 0 cparasitic c=150f
 
@@ -112,11 +109,11 @@ let lag_1 = earlier(f_p1d, f_p1db) - later(f_p1, f_p1b)
 let lag_2 = earlier(r_p2d, r_p2db) - later(r_p2, r_p2b)
 let lag_ns = 1e9*earlier(lag_1, lag_2)
 
-* Time the strobe against p1
+* Time the strobe against the fall of p1 and the rise of p2
 meas tran t_lat_rise when v(lat)=half rise=1 td=1u
-meas tran t_lat_fall when v(lat)=half fall=1 td=3u
+meas tran t_lat_fall when v(lat)=half fall=1 td=1u
 let lat_rise_ns = 1e9*(t_lat_rise - f_p1)
-let lat_fall_ns = 1e9*(t_lat_fall - r_p1)
+let lat_fall_ns = 1e9*(t_lat_fall - f_p2)
 echo "clockgen: gaps measured"
 
 * Time every 10 to 90 percent edge of the phases and the strobe

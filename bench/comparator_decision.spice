@@ -99,13 +99,13 @@ Cvp7 vp7 0 250f
 Cvn7 vn7 0 250f
 
 * Comparators, threshold 0.1 (j - 4) V
-XC1 vp1 vn1 t1 t7 thp1 thn1 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC2 vp2 vn2 t2 t6 thp2 thn2 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC3 vp3 vn3 t3 t5 thp3 thn3 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC4 vp4 vn4 t4 t4 thp4 thn4 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC5 vp5 vn5 t5 t3 thp5 thn5 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC6 vp6 vn6 t6 t2 thp6 thn6 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC7 vp7 vn7 t7 t1 thp7 thn7 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
+XC1 vp1 vn1 t1 t7 thp1 thn1 lat p2b p2d p2db vcml vdda 0 comparator
+XC2 vp2 vn2 t2 t6 thp2 thn2 lat p2b p2d p2db vcml vdda 0 comparator
+XC3 vp3 vn3 t3 t5 thp3 thn3 lat p2b p2d p2db vcml vdda 0 comparator
+XC4 vp4 vn4 t4 t4 thp4 thn4 lat p2b p2d p2db vcml vdda 0 comparator
+XC5 vp5 vn5 t5 t3 thp5 thn5 lat p2b p2d p2db vcml vdda 0 comparator
+XC6 vp6 vn6 t6 t2 thp6 thn6 lat p2b p2d p2db vcml vdda 0 comparator
+XC7 vp7 vn7 t7 t1 thp7 thn7 lat p2b p2d p2db vcml vdda 0 comparator
 
 * Logic inputs
 Cthp1 thp1 0 5f
@@ -206,6 +206,8 @@ while step <= steps
   let step = step + 1
 end
 let threshold = (lo + hi)/2
+let threshold_error_mv = 1000*(threshold - ideal)
+echo threshold_error_mv = $&threshold_error_mv
 
 * Fail the search if a threshold sits at an end of its range
 let found = 1
@@ -249,9 +251,8 @@ end
 echo comparator_decision: decision clocks done
 
 * Time each commit against the rise of p2
-* The latch also decides on no input late in p2, so an output may already hold the new value
-* when p1 falls. The commit is the fall of the latch's low side, or the later edge of thp and thn
-* where they change.
+* An output keeps its value where the new decision equals the last one, so the commit is the
+* fall of the latch's low side, or the later edge of thp and thn where they change.
 let tsupply = tend - 0.1e-6
 meas tran supply find v(vdda) at=$&tsupply
 let half = supply/2

@@ -86,7 +86,7 @@ XRUND selected selected selected selected 0 0 0 0 0 0 0 selected selected select
 XRUNA run_sumn run_sump run_outp run_outn run_cmc run_ib2 vdda_ota 0 ota
 XRUNF run_outp run_outn run_cmc run_vcmo run_vbcm p1 p1b p2 p2b vdda 0 cmfb
 XRUNQ run_outp run_outn vrefp vrefn run_thp0 run_thp1 run_thp2 run_thp3 run_thp4 run_thp5 run_thp6
-+ run_thn0 run_thn1 run_thn2 run_thn3 run_thn4 run_thn5 run_thn6 lat p1d p1db p2b p2d p2db run_vcml vdda 0 quantizer
++ run_thn0 run_thn1 run_thn2 run_thn3 run_thn4 run_thn5 run_thn6 lat p2b p2d p2db run_vcml vdda 0 quantizer
 
 * Servo the output common mode to VCMO for the starting point, because cmc sees only
 * capacitors at DC. Through 1 GOhm the servo moves a few fC a clock in the run, far
@@ -122,7 +122,7 @@ XSD selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
 XSA s_sumn s_sump s_amp_outp s_amp_outn s_cmc s_ib2 vdda 0 ota
 XSF s_outp s_outn s_cmc s_vcmo s_vbcm state_p1 state_p1b state_p2 state_p2b vdda 0 cmfb
 XSQ s_outp s_outn vrefp vrefn s_thp0 s_thp1 s_thp2 s_thp3 s_thp4 s_thp5 s_thp6
-+ s_thn0 s_thn1 s_thn2 s_thn3 s_thn4 s_thn5 s_thn6 0 state_p1d state_p1db state_p2b state_p2d state_p2db s_vcml vdda 0 quantizer
++ s_thn0 s_thn1 s_thn2 s_thn3 s_thn4 s_thn5 s_thn6 0 state_p2b state_p2d state_p2db s_vcml vdda 0 quantizer
 
 * Break both loops at the OTA outputs with Tian's probe
 VTP s_amp_outp s_outp dc 0 ac 0

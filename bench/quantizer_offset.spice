@@ -99,13 +99,13 @@ Cvp7 vp7 0 250f
 Cvn7 vn7 0 250f
 
 * Comparators, threshold 0.1 (j - 4) V
-XC1 vp1 vn1 t1 t7 thp1 thn1 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC2 vp2 vn2 t2 t6 thp2 thn2 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC3 vp3 vn3 t3 t5 thp3 thn3 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC4 vp4 vn4 t4 t4 thp4 thn4 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC5 vp5 vn5 t5 t3 thp5 thn5 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC6 vp6 vn6 t6 t2 thp6 thn6 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
-XC7 vp7 vn7 t7 t1 thp7 thn7 lat p1d p1db p2b p2d p2db vcml vdda 0 comparator
+XC1 vp1 vn1 t1 t7 thp1 thn1 lat p2b p2d p2db vcml vdda 0 comparator
+XC2 vp2 vn2 t2 t6 thp2 thn2 lat p2b p2d p2db vcml vdda 0 comparator
+XC3 vp3 vn3 t3 t5 thp3 thn3 lat p2b p2d p2db vcml vdda 0 comparator
+XC4 vp4 vn4 t4 t4 thp4 thn4 lat p2b p2d p2db vcml vdda 0 comparator
+XC5 vp5 vn5 t5 t3 thp5 thn5 lat p2b p2d p2db vcml vdda 0 comparator
+XC6 vp6 vn6 t6 t2 thp6 thn6 lat p2b p2d p2db vcml vdda 0 comparator
+XC7 vp7 vn7 t7 t1 thp7 thn7 lat p2b p2d p2db vcml vdda 0 comparator
 
 * Logic inputs
 Cthp1 thp1 0 5f

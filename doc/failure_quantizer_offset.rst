@@ -8,8 +8,8 @@ quantizer input. The figures below come from the schematic, in runs of the ``qua
 and ``comparator_decision`` benches. The offset bench finds each threshold to 1 mV in 7 clocks, and
 its 40 samples took 603 s on two cores.
 
-Result
-------
+Result before the fix
+---------------------
 
 A ``signoff run`` of ``quantizer_offset`` with a variant of ``spice/comparator.spice`` whose
 top-plate reset switches are 0.15/4 um (the latch otherwise as released) gave a worst error of
@@ -125,13 +125,13 @@ ratioed set-reset stage (32 MOS), so that its input pair never moves the top pla
 within 3.9 mV at ff_hot. It failed on mismatch, because its strobe and cross-coupled devices
 steer the decision more than its input pair does.
 
-Next steps
-----------
+Fix
+---
 
-The threshold error needs a latch that commits while its bottom plates are still held, or one
-that does not kick its top plates at all, and an input pair that sits in saturation when it
-decides. A preamplifier stage with a capacitive tail, whose input pair turns itself off as the
-decision ends, would leave that pair in the same state at the strobe and at the reset of the top
-plates. It needs a few MOS more than the limit of 32 and was not simulated. The random part also
-needs a larger input pair, or less weight on the latch's own devices, to reach the 6 mV sigma of
-the plan.
+The comparator now keeps its bottom plates on the input through the decision and holds them with
+a 37 fF capacitor each, and its latch precharges from the rise of p2 (see the note on comparator
+strobe timing). Without mismatch every threshold is within 2.5 mV of ideal at tt, ss_cold, ss_hot
+and ff_hot. A run of the 40 samples at ss_cold (``signoff sim signoff/orcavel.toml
+quantizer_offset --corner ss_cold --samples 40``, schematic) gave a worst error of 4.5 to 13.5 mV
+a sample, so the row is met. The sigma of one threshold is 4.5 to 5.6 mV, inside the 6 mV of the
+plan.

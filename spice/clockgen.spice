@@ -42,13 +42,16 @@ Xp2 p2 a2 vddd vss sg13g2_buf_4 ; as p1
 Xp2b p2b a2 vddd vss sg13g2_inv_4 ; CMFB and comparator resets, 0.17 pF
 
 * Drive the delayed phases
-Xp1d p1d a1d vddd vss sg13g2_buf_8 ; 0.37 pF of sampling switches and comparators
+Xp1d p1d a1d vddd vss sg13g2_buf_8 ; 0.3 pF of sampling switches
 Xp1db p1db a1d vddd vss sg13g2_inv_8 ; 0.4 pF, the largest load
-Xp2d p2d a2d vddd vss sg13g2_buf_8 ; 14 NAND inputs, comparators and the logic, 0.25 pF
+Xp2d p2d a2d vddd vss sg13g2_buf_8 ; 14 NAND inputs, comparator switches and the logic, 0.3 pF
 Xp2db p2db a2d vddd vss sg13g2_inv_8 ; sized as p2d for equal edges
 
-* Strobe the comparators as p1 falls
-Xlat lat p1 vddd vss sg13g2_inv_4 ; seven latch tails and precharge gates, 0.17 pF
+* Strobe the comparators in the gap after p1 falls
+* The latches precharge as p2 rises, while the top plates are reset, so the precharge no longer
+* lifts floating top plates above VDDA in p1. clkt keeps lat low in the gap after p2 falls.
+Xlatb latb p1 p2 clkt vddd vss sg13g2_or3_1 ; low only while p1, p2 and the clock are all low
+Xlat lat latb vddd vss sg13g2_inv_4 ; seven latch tails and precharge gates, 0.17 pF
 
 * Add wire loads
 XCW_clk clk vss cparasitic c=5f
@@ -76,6 +79,7 @@ XCW_p2 p2 vss cparasitic c=30f
 XCW_p2b p2b vss cparasitic c=30f
 XCW_p2d p2d vss cparasitic c=30f
 XCW_p2db p2db vss cparasitic c=30f
+XCW_latb latb vss cparasitic c=2f
 XCW_lat lat vss cparasitic c=20f
 
 .ends clockgen

@@ -1,31 +1,38 @@
 * Sampled StrongARM comparator
 
-.subckt comparator vp vn tp tn thp thn lat p1d p1db p2b p2d p2db vcml vdda vss
+.subckt comparator vp vn tp tn thp thn lat p2b p2d p2db vcml vdda vss
 
 * Sampling capacitors
-XCSP topp botp cap_cmim w=7.5u l=7.5u ; 84 fF, inside the 100 fF that OTA2 may see per comparator side
-XCSN topn botn cap_cmim w=7.5u l=7.5u
+XCSP topp botp cap_cmim w=6u l=6u ; 54 fF, with the bottom-plate capacitor inside the 100 fF that OTA2 may see a side
+XCSN topn botn cap_cmim w=6u l=6u
 
-* Bottom plates to the input in p1d
-XSVPN botp p1d vp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long L for a low threshold at mid-rail
-XSVPP botp p1db vp vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long L for a low threshold at mid-rail
-XSVNN botn p1d vn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSVNP botn p1db vn vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Hold the bottom plates against the latch's kick
+* The strobe pulls both top plates down by about 0.4 V; a linear capacitor keeps the bottom plates
+* from following into the nonlinear switches, whose unequal hold at unequal levels moved the thresholds.
+XCBP botp vss cap_cmim w=5u l=5u ; 37 fF
+XCBN botn vss cap_cmim w=5u l=5u
 
-* Bottom plates to the taps in p2d
-XSTPN botp p2d tp vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the input switches
-XSTPP botp p2db tp vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSTNN botn p2d tn vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XSTNP botn p2db tn vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Bottom plates to the input while p2d is low
+* They stay on the input through the decision, so no switch edge falls inside it.
+XSVPN botp p2db vp vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow for little channel charge, long L for a low threshold at mid-rail
+XSVPP botp p2d vp vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the NMOS, settles 91 fF well within p1 at ss_cold
+XSVNN botn p2db vn vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSVNP botn p2d vn vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Bottom plates to the taps while p2d is high
+XSTPN botp p2d tp vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as the input switches
+XSTPP botp p2db tp vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSTNN botn p2d tn vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XSTNP botn p2db tn vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Top plates to VCML in p2
 * A PMOS alone does it, because VCML sits at three quarters of the supply.
-XSRP topp p2b vcml vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small for low charge injection
-XSRN topn p2b vcml vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XSRP topp p2b vcml vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow and long for a low leakage at ff_hot
+XSRN topn p2b vcml vdda sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Latch
-* It stays in evaluation through p2 and the gap after it, so the decision holds until lat falls
-* and the top plates are always reset with the latch in the same, decided state.
+* It evaluates only in the gap after p1 falls and is precharged from the rise of p2, so the top
+* plates are always reset and released with the latch in the same, precharged state.
 XTAIL tail lat vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XINP xp topp tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; W*L = 4 um^2 for offset
 XINN xn topn tail vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -55,8 +62,6 @@ XCW_tn tn vss cparasitic c=5f
 XCW_thp thp vss cparasitic c=5f
 XCW_thn thn vss cparasitic c=5f
 XCW_lat lat vss cparasitic c=3f
-XCW_p1d p1d vss cparasitic c=3f
-XCW_p1db p1db vss cparasitic c=3f
 XCW_p2b p2b vss cparasitic c=3f
 XCW_p2d p2d vss cparasitic c=3f
 XCW_p2db p2db vss cparasitic c=3f

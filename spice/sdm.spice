@@ -46,7 +46,7 @@ XINT2 v1p v1n VREFP VREFN vcmi vcmo vbcm ib2 v2p v2n
 
 * Flash quantizer
 XQ v2p v2n VREFP VREFN thp0 thp1 thp2 thp3 thp4 thp5 thp6 thn0 thn1 thn2 thn3 thn4 thn5 thn6
-+ lat p1d p1db p2b p2d p2db vcml VDDA VSS quantizer
++ lat p2b p2d p2db vcml VDDA VSS quantizer
 
 * Logic inputs buffered with cells, so that the pins see real gates
 XEN enable DWA_EN VDDD VSS sg13g2_buf_1
