@@ -44,7 +44,7 @@ VIN vinn_source 0 {vdd/2-vin/2}
 VSEL selected 0 {vdd}
 VRST rstb 0 {vdd}
 
-* Clock the run from p1 with 2 ns edges and 2.5 ns non-overlap
+* Clock the run from p1 with 2 ns edges and 2.5 ns non-overlap, and strobe the latches in the gap
 VP1 p1_source 0 dc {vdd} pulse({vdd} 0 {tclk/2-6n} 2n 2n {tclk/2+4n} {tclk})
 VP1B p1b_source 0 dc 0 pulse(0 {vdd} {tclk/2-6n} 2n 2n {tclk/2+4n} {tclk})
 VP1D p1d_source 0 dc {vdd} pulse({vdd} 0 {tclk/2-4.5n} 2n 2n {tclk/2+4n} {tclk})
@@ -53,7 +53,7 @@ VP2 p2_source 0 dc 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-8n} {tclk})
 VP2B p2b_source 0 dc {vdd} pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2-8n} {tclk})
 VP2D p2d_source 0 dc 0 pulse(0 {vdd} {tclk/2+1.5n} 2n 2n {tclk/2-8n} {tclk})
 VP2DB p2db_source 0 dc {vdd} pulse({vdd} 0 {tclk/2+1.5n} 2n 2n {tclk/2-8n} {tclk})
-VLAT lat_source 0 dc 0 pulse(0 {vdd} {tclk/2-3n} 2n 2n {tclk/2} {tclk})
+VLAT lat_source 0 dc 0 pulse(0 {vdd} {tclk/2-3n} 2n 2n 1n {tclk})
 RLAT lat_source lat 1k
 RP1 p1_source p1 1k
 RP1B p1b_source p1b 1k

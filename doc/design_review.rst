@@ -41,7 +41,8 @@ every row that is still open.
      - medium
      - Offset sigma of at most 6 mV at ss_cold.
      - ``quantizer_offset``, 40 samples at ss_cold
-     - bench built; 40-sample result in the sign-off run
+     - met; sigma 4.5 to 5.6 mV a threshold and at worst 13.5 mV over the 40 samples, after the
+       comparator change in the comparator timing note
    * - R4
      - The noise budget referred the whole OTA output noise to the input and left out flicker
        noise.
@@ -112,7 +113,8 @@ every row that is still open.
        run on the phases; the logic captures the decision as p2 rises.
      - ``comparator_decision`` at every corner; ``dc_tracking`` (``dwa_rail_errors``,
        ``dwa_order_errors``)
-     - open at ff_hot and ss_cold in the decision bench; no rail error in the modulator runs at tt
+     - met; decision margins 1.42 ns (ff_hot) to 4.35 ns (ss_cold) in the decision bench, after
+       the latch was strobed only in the gap after p1 (comparator timing note)
    * - L2
      - d_cosim cannot undo a time step, so logic inputs are lost and DOUT reads 0 in clocks whose
        comparators said 3 or 4.
@@ -128,7 +130,7 @@ every row that is still open.
      - One set of DAC switch drivers (``dac_driver``) for both arrays, a 29-MOS comparator and a
        62-MOS clock generator.
      - ``mos_count`` and ``points_per_clock`` rows; CPU time in the README
-     - 609 MOS as simulated (OTA extracted); about 8 CPU-minutes a run at tt
+     - 624 MOS as simulated (first integrator extracted); about 10 CPU-minutes a run at tt
    * - L4
      - Start-up stops with "timestep too small" at ss_cold and ff_hot.
      - high
