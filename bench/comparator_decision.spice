@@ -206,8 +206,6 @@ while step <= steps
   let step = step + 1
 end
 let threshold = (lo + hi)/2
-let threshold_error_mv = 1000*(threshold - ideal)
-echo threshold_error_mv = $&threshold_error_mv
 
 * Fail the search if a threshold sits at an end of its range
 let found = 1

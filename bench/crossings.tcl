@@ -160,8 +160,8 @@ foreach {corner condition} $corners {
 }
 lappend text ""
 lappend text "Results" "-------" ""
-lappend text "Every figure comes from the schematic and was printed by a run on $date\
-(one sample, no mismatch). A run that failed or has no deck is listed with the reason."
+lappend text "Every figure comes from the schematic, with the drawn ota, cmfb and sc1 extracted, and\
+was printed by a run on $date (one sample, no mismatch). A run that failed or has no deck is listed with the reason."
 lappend text ""
 lappend text ".. list-table:: Figures at the crossings" "   :header-rows: 1" ""
 lappend text "   * - Bench" "     - Corner" "     - Outcome" "     - Figures" "     - Time (s)"
