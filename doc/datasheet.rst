@@ -64,18 +64,11 @@ supplies are up.
 Results
 -------
 
-Sources: "extracted" means that ota, cmfb and sc1 are simulated from the extracted layout of the
-first integrator and every other block from its schematic; "model" means the real-number loop
-model, fed by block runs at the same corner. Runs:
-
-- A: ``signoff run`` of a configuration holding the DC-tracking and recovery benches of
-  ``signoff/orcavel.toml``, on the released sources.
-- B: ``signoff run`` of a configuration holding the OTA, noise and settling benches of
-  ``signoff/orcavel.toml``, and ``signoff run signoff/integ1.toml``, on the released first OTA.
-- C: the sign-off run of the previous release, for blocks that have not changed since.
-- D: ``signoff sim`` of ``model_sndr`` at tt and ff_hot, and of ``model_agreement`` at tt and
-  +0.25 V, on the released sources.
-- E: ``tclsh flow/run.tcl`` and ``tclsh bench/logic_bench.tcl``, on the released logic.
+Every figure below comes from one ``signoff run signoff/orcavel.toml`` of the released sources
+(run A), except where the run column says otherwise. "Extracted" means that ota, cmfb and sc1 are
+simulated from the extracted layout of the first integrator and every other block from its
+schematic. "Model" means the real-number loop model, fed by block runs at the same corner. Run B
+is ``signoff run signoff/integ1.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -88,14 +81,26 @@ model, fed by block runs at the same corner. Runs:
      - Run
    * - dc_tracking_tt, dc_tracking
      - within +-0.25 LSB
-     - +0.025 LSB worst; -0.0001 to +0.0034 LSB at tt
-     - ff_hot, 0 V
+     - +0.0075 LSB worst of 12 runs; -0.0003 to +0.0036 LSB at tt
+     - ss_hot, 0 V
      - extracted
      - A
    * - power
      - at most 450 uW
-     - 84.4 uW
+     - 84.3 uW
      - tt
+     - extracted
+     - A
+   * - dout_errors, cosim_desyncs, dwa_order
+     - 0
+     - 0 in all 12 DC-tracking runs, 112 clocks compared in each
+     - all
+     - extracted
+     - A
+   * - mos_count
+     - at most 700
+     - 624
+     - all
      - extracted
      - A
    * - ota1_gain
@@ -103,104 +108,127 @@ model, fed by block runs at the same corner. Runs:
      - 77.6 dB
      - ss_hot
      - extracted
-     - B
+     - A
    * - ota1_pm
      - at least 60 deg
      - 86.2 deg
      - ff_hot
      - extracted
-     - B
+     - A
    * - ota1_cm_pm
      - at least 45 deg
      - 82.1 deg
      - ss_cold
      - extracted
-     - B
+     - A
    * - ota2_pm
      - at least 60 deg
-     - 88.6 deg
+     - 88.7 deg
      - tt
      - extracted OTA, schematic sc2
-     - B
+     - A
    * - ota2_cm_pm
      - at least 45 deg
-     - 71.6 deg
+     - 71.5 deg
      - ss_cold
      - extracted OTA, schematic sc2
-     - B
+     - A
    * - int1_settling
      - at most 1.5 us
-     - 1.15 us
+     - 1.13 us
      - ss_hot
      - extracted
-     - B
+     - A
    * - ota1_thermal_noise, ota1_flicker_noise
      - 12.6 uV, 14.1 uV
      - 11.6 uV, 12.7 uV (estimates from .noise)
      - ff_hot, ss_hot
      - extracted
-     - B
+     - A
    * - quantizer_offset
      - at most 30 mV
-     - 37.5 mV worst over 40 samples, 3 samples over the limit (open)
+     - 13.5 mV worst over 40 samples, 4.5 to 5.6 mV sigma a threshold
      - ss_cold
      - schematic
-     - C
+     - A
    * - comparator_decision
      - at least 0 ns
-     - met at tt, ss_cold and ss_hot, no figure at ff_hot (open)
-     -
+     - 1.42 ns
+     - ff_hot
      - schematic
-     - C
+     - A
+   * - clock_nonoverlap, clock_lag, clock_edge
+     - at least 1 ns, at least 0.2 ns, at most 2 ns
+     - 1.64 ns, 0.32 ns, 0.46 ns
+     - ff_hot, ff_hot, ss_hot
+     - schematic
+     - A
+   * - switch_ron_c, dac_edge
+     - at most 5 ns, at most 2 ns
+     - 3.18 ns, 0.68 ns
+     - ss_cold
+     - schematic
+     - A
    * - model_sndr
-     - at least 64 dB
-     - 69.5 dB, worst of three noise seeds; no figure at ff_hot, where the quantizer's threshold
-       search does not finish (open)
+     - at least 64 dB (stretch 67 dB)
+     - 68.7 dB, worst of three noise seeds
      - tt
      - model
-     - D
+     - A
    * - dwa_gain (stretch)
      - at least 15 dB
-     - 31.7 dB
+     - 32.5 dB
      - tt
      - model
-     - D
+     - A
    * - model_agreement
      - within +-0.1 LSB
-     - -0.031 LSB at +0.25 V
-     - tt
+     - 0.031 LSB worst
+     - tt, -0.25 V
      - model against extracted
-     - D
+     - A
    * - logic_bench, logic_reset
      - 0
      - 0 failed checks, 0 unknown outputs
      -
      - RTL
-     - E
+     - A
    * - logic_route, logic_setup, logic_hold
      - 0, at least 0 ns, at least 0 ns
      - 0 violations, 0.111 ns, 0.217 ns
-     - fast (worst of slow and fast)
+     - worst of slow and fast
      - routed logic
-     - E
+     - A
    * - reset_recovery, overload_recovery
      - at most 32 clocks
-     - no figure: the ss_cold run stops with "timestep too small" in the overload (open)
-     - ss_cold
+     - 0 clocks, 13 clocks
+     - tt and ss_cold
+     - extracted
+     - A
+   * - recovery_dout_errors, recovery_cosim_desyncs
+     - 0
+     - 0
+     - tt and ss_cold
      - extracted
      - A
    * - points_per_clock
      - at most 150
-     - 308 to 333 (open, three recorded attempts)
+     - 303 to 339 (open, three recorded attempts)
      - all
      - extracted
      - A
+   * - int1_settling on the drawn integ1 alone
+     - at most 1.5 us
+     - 1.15 us; DRC, LVS and extraction passed
+     - ss_hot
+     - extracted
+     - B
 
-The DWA logic delays selp and seln by up to 1.6 ns after the rise of p2 at the slow corner, so the
-co-simulation gives it 2 ns. With DWA_EN = 0 the circuit keeps fixed thermometer selection: one
-hand run of 52 clocks at tt and +0.25 V (first OTA before its noise change) showed no clock
-whose selection differed from units 0 to count - 1, no DOUT error, and a mean code within
-0.009 LSB of ideal over 32 clocks.
+One DC-tracking run of 116 clocks takes about 13 CPU-minutes at tt in run A. The DWA logic delays selp and
+seln by up to 1.6 ns after the rise of p2 at the slow corner, so the co-simulation gives it 2 ns.
+With DWA_EN = 0 the circuit keeps fixed thermometer selection: one hand run of 52 clocks at tt and
++0.25 V (an earlier comparator and first OTA) showed no clock whose selection differed from units
+0 to count - 1, no DOUT error, and a mean code within 0.009 LSB of ideal over 32 clocks.
 
 Plots
 -----
@@ -208,7 +236,7 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum of the model at -6 dBFS and 500 Hz, with DWA and with fixed selection, from
-   the same unit errors (run D, ``python3 doc/plots.py``).
+   the same unit errors (run A, ``python3 doc/plots.py``).
 
 .. figure:: dc_tracking.png
 

@@ -34,7 +34,7 @@ every row that is still open.
      - Each unit is gated with p2d in ``dac_driver``, so the clock needs only a few gate delays of
        non-overlap, made by inverters into cap_cmim.
      - ``clockgen`` (``nonoverlap_ns``) at every corner; CPU time of one ``dc_tracking`` run
-     - gap met (1.63 ns worst, ff_hot); one run costs about 8 CPU-minutes, see the README
+     - gap met (1.64 ns worst, ff_hot); one run costs about 13 CPU-minutes at tt, see the README
    * - R3
      - An 8 mV comparator offset sigma gives a 5% chance of one threshold beyond 30 mV in
        280 draws.
@@ -123,14 +123,15 @@ every row that is still open.
        its delay is 0.5 ns. Every modulator run compares DOUT with the P-side units on VREFP and
        counts the desync messages.
      - ``dout_errors`` and ``cosim_desyncs`` in ``dc_tracking`` and ``recovery``
-     - no DOUT error and no desync message in the modulator runs at tt
+     - done; no DOUT error and no desync message in the DC-tracking and recovery runs at every
+       corner they run at
    * - L3
      - About 1030 MOS and 330 time points a clock make one run cost 12 to 19 CPU-minutes.
      - high
      - One set of DAC switch drivers (``dac_driver``) for both arrays, a 29-MOS comparator and a
        62-MOS clock generator.
      - ``mos_count`` and ``points_per_clock`` rows; CPU time in the README
-     - 624 MOS as simulated (first integrator extracted); about 10 CPU-minutes a run at tt
+     - 624 MOS as simulated (first integrator extracted); about 13 CPU-minutes a run at tt
    * - L4
      - Start-up stops with "timestep too small" at ss_cold and ff_hot.
      - high
@@ -164,7 +165,7 @@ every row that is still open.
      - low
      - A project row; the model's SNDR with this estimate decides.
      - ``ota1_noise``; ``model_sndr``
-     - open; see ``signoff/pending``
+     - met; 11.6 uV at ff_hot on the extracted OTA, after the change in the first OTA noise note
    * - L9
      - A run whose logic library did not load prints figures as if measured.
      - medium
@@ -177,7 +178,7 @@ every row that is still open.
      - medium
      - At most 700 MOS and 150 time points a clock.
      - ``mos_count``, ``points_per_clock``; CI wall time in the README
-     - 309 to 332 points a clock with the step guard, over the 150 budget (open, three recorded
+     - 303 to 339 points a clock with the step guard, over the 150 budget (open, three recorded
        attempts)
    * - L11
      - A DOUT check from the start fails on a correct circuit, because RST holds DOUT at 0 while
@@ -192,4 +193,4 @@ every row that is still open.
      - low
      - Delay stages of one inverter into a cap_cmim; rows on the gap and the p1-to-p1d lag.
      - ``clock_nonoverlap``, ``clock_lag`` at every corner; ``make crossings``
-     - done; gap 1.63 ns and lag 0.33 ns worst (ff_hot)
+     - done; gap 1.64 ns and lag 0.32 ns worst (ff_hot)

@@ -46,18 +46,23 @@ and the plots. In short, on the released sources:
 
 | row | limit | value | source |
 |---|---|---|---|
-| dc_tracking_tt, dc_tracking | within +-0.25 LSB | +0.025 LSB worst (ff_hot), all 12 runs | transistors, first integrator extracted |
-| power | at most 450 uW | 84.4 uW at tt | transistors |
-| ota1_gain, ota1_pm, int1_settling | 60 dB, 60 deg, 1.5 us | 77.6 dB, 86.2 deg, 1.15 us worst | extracted |
+| dc_tracking_tt, dc_tracking | within +-0.25 LSB | +0.0075 LSB worst (ss_hot), all 12 runs | transistors, first integrator extracted |
+| power | at most 450 uW | 84.3 uW at tt | transistors |
+| ota1_gain, ota1_pm, int1_settling | 60 dB, 60 deg, 1.5 us | 77.6 dB, 86.2 deg, 1.13 us worst | extracted |
 | ota1 thermal and flicker noise | 12.6 uV, 14.1 uV | 11.6 uV, 12.7 uV worst | extracted, estimates from .noise |
-| quantizer_offset | at most 30 mV | 37.5 mV worst of 40 samples (open) | schematic |
-| model_sndr | at least 64 dB | 69.5 dB at tt; no figure at ff_hot (open) | model |
+| quantizer_offset | at most 30 mV | 13.5 mV worst of 40 samples | schematic |
+| comparator_decision | at least 0 ns | 1.42 ns worst (ff_hot) | schematic |
+| model_sndr | at least 64 dB | 68.7 dB worst (tt) | model |
+| model_agreement | within +-0.1 LSB | 0.031 LSB worst | model against transistors |
+| reset_recovery, overload_recovery | at most 32 clocks | 0 and 13 clocks at tt and ss_cold | transistors |
 | logic rows | 0 failures and violations, no negative slack | met, 0.111 ns setup slack | RTL and routed logic |
-| points_per_clock | at most 150 | 308 to 333 (open) | transistors |
+| points_per_clock | at most 150 | 303 to 339 (open) | transistors |
 
-One DC-tracking run of 116 clocks simulates 616 MOS (ota, cmfb and sc1 extracted). The step
-guard of `doc/failure_timestep.rst` lets every run finish and costs time points, so a run takes
-about 10 CPU-minutes at tt, twice the plan's budget.
+One DC-tracking run of 116 clocks simulates 624 MOS (ota, cmfb and sc1 extracted). At tt and
+0 V it took 788 s of analysis time in the sign-off run, with eight simulations sharing the eight
+cores of this machine. The step guard of
+`doc/failure_timestep.rst` lets every run finish and costs time points, so a run costs twice the
+plan's budget, and CI takes about 50 minutes on 8 cores against the 30 it should.
 
 ![integ1 layout](doc/integ1_layout.png)
 
