@@ -13,8 +13,10 @@
 * "timestep too small".
 .param tclk={4294967/1099511627776}
 
-* Reset for four clocks at 0 V, then 0.5 V overload from clock 24 to 36, then 0.25 V
-.param t_over={24*tclk+tclk/4} t_back={36*tclk+tclk/4}
+* Reset for four clocks at 0 V, then 0.5 V overload from clock 36 to 48, then 0.25 V
+* Start the overload 32 clocks after the release of reset and run 32 clocks past its end, so that
+* either window can show a recovery as long as the limit.
+.param t_over={36*tclk+tclk/4} t_back={48*tclk+tclk/4}
 VIP vinp_source 0 pwl(0 0.6 {t_over} 0.6 {t_over+2n} 0.85 {t_back} 0.85 {t_back+2n} 0.725)
 VIN vinn_source 0 pwl(0 0.6 {t_over} 0.6 {t_over+2n} 0.35 {t_back} 0.35 {t_back+2n} 0.475)
 VRST rst_source 0 pwl(0 {vdd} {4.25*tclk} {vdd} {4.25*tclk+2n} 0)
@@ -24,7 +26,13 @@ VRST rst_source 0 pwl(0 {vdd} {4.25*tclk} {vdd} {4.25*tclk+2n} 0)
 + v(xdut.selp0) v(xdut.selp1) v(xdut.selp2) v(xdut.selp3) v(xdut.selp4) v(xdut.selp5) v(xdut.selp6)
 + v(xdut.seln0) v(xdut.seln1) v(xdut.seln2) v(xdut.seln3) v(xdut.seln4) v(xdut.seln5) v(xdut.seln6)
 + v(xdut.onpb0) v(xdut.onpb1) v(xdut.onpb2) v(xdut.onpb3) v(xdut.onpb4) v(xdut.onpb5) v(xdut.onpb6)
-.tran 20n {72*tclk} 0 {tclk/4} uic
+
+* Limit the step to 20 ns
+* An OTA that slews in p2 leaves slew when its folding node falls back and the cascode booster
+* leaves its low rail, about 0.4 us into p2 in the runs that stopped. A step of 50 ns across that
+* exit fails, every retry of the PSP devices then starts from the failed iterate, and the run
+* stops with "timestep too small". Steps of up to 46 ns passed the same exit.
+.tran 20n {82*tclk} 0 20n uic
 
 .control
 run
@@ -33,7 +41,7 @@ rusage time
 * Check the run clock by clock, from the first fall of p2d after reset
 let tclk = 4294967/1099511627776
 let first_clock = 4
-let last_clock = 70
+let last_clock = 80
 .include sdm_checks.spice
 
 * Take the integrator states at the end of each sampling phase, against the ideal loop's peaks
@@ -42,11 +50,17 @@ let v2 = v(xdut.v2p) - v(xdut.v2n)
 let v1_limit = 0.41
 let v2_limit = 0.48
 
-* Find the last clock outside the envelope after reset release, and after the input's return
-let last_reset = 5
-let last_overload = 36
-let k = 5
-while (k lt 71) and (checks_ok eq 1)
+* Find the last clock outside the envelope in each window. A window starts in the clock where
+* reset falls or the input returns, whose state still shows the earlier input, and ends 32 clocks
+* later.
+let reset_start = 4
+let reset_end = 36
+let overload_start = 48
+let overload_end = 80
+let last_reset = reset_start
+let last_overload = overload_start
+let k = reset_start
+while (k le overload_end) and (checks_ok eq 1)
   let t = (k + 0.5)*tclk - 30e-9
   let state1 = missing
   let state2 = missing
@@ -56,22 +70,30 @@ while (k lt 71) and (checks_ok eq 1)
     let checks_ok = 0
   end
   if (abs(state1) gt v1_limit) or (abs(state2) gt v2_limit)
-    if k lt 24
+    if k le reset_end
       let last_reset = k + 1
     end
-    if k ge 36
+    if k ge overload_start
       let last_overload = k + 1
     end
   end
   let k = k + 1
 end
 
-* Print the figures only when every measure worked
+* Print a figure only when every measure worked and its window ends inside the envelope
 if checks_ok eq 1
-  let reset_clocks = last_reset - 5
-  let overload_clocks = last_overload - 36
-  echo "reset_clocks = $&reset_clocks"
-  echo "overload_clocks = $&overload_clocks"
+  if last_reset le reset_end
+    let reset_clocks = last_reset - reset_start
+    echo "reset_clocks = $&reset_clocks"
+  else
+    echo "recovery: the states are still outside the envelope at clock $&reset_end, so no reset_clocks"
+  end
+  if last_overload le overload_end
+    let overload_clocks = last_overload - overload_start
+    echo "overload_clocks = $&overload_clocks"
+  else
+    echo "recovery: the states are still outside the envelope at clock $&overload_end, so no overload_clocks"
+  end
 else
   echo "recovery: a measure or check failed, so the bench prints no figure"
 end

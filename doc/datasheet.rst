@@ -68,7 +68,8 @@ Every figure below comes from one ``signoff run signoff/orcavel.toml`` of the re
 (run A), except where the run column says otherwise. "Extracted" means that ota, cmfb and sc1 are
 simulated from the extracted layout of the first integrator and every other block from its
 schematic. "Model" means the real-number loop model, fed by block runs at the same corner. Run B
-is ``signoff run signoff/integ1.toml``.
+is ``signoff run signoff/integ1.toml``. Run C is ``signoff sim signoff/orcavel.toml recovery`` at
+tt and ss_cold with the released recovery bench, whose windows and step limit changed after run A.
 
 .. list-table::
    :header-rows: 1
@@ -204,13 +205,13 @@ is ``signoff run signoff/integ1.toml``.
      - 0 clocks, 13 clocks
      - tt and ss_cold
      - extracted
-     - A
+     - C
    * - recovery_dout_errors, recovery_cosim_desyncs
      - 0
-     - 0
+     - 0, with 77 clocks compared
      - tt and ss_cold
      - extracted
-     - A
+     - C
    * - points_per_clock
      - at most 150
      - 303 to 339 (open, three recorded attempts)

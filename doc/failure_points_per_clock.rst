@@ -28,7 +28,7 @@ each restart the step control.
      - DC-tracking runs of the scratch configuration, 2 ns logic delay
 
 The guard of ``doc/failure_timestep.rst`` is what lets every run finish, and it costs 60 to 90
-points a clock. The row stays open with 309 points a clock at tt as its best figure in a run
-that finishes. Fewer points need fewer separate events per edge, for example a clock generator
+points a clock. The row stays open with 303 points a clock as its best figure, in the sign-off
+run of the circuit with the comparator strobed only in the gap after p1. Fewer points need fewer separate events per edge, for example a clock generator
 whose phases switch together with the latches, which is a change of the clock generator and the
 comparator timing together.

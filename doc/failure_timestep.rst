@@ -52,5 +52,5 @@ stopped the ff_hot run at +0.25 V, whose snap comes at 1.6 ns. With the guard, e
 run of the sign-off configuration finished. The guard costs accepted time points (see
 ``doc/failure_points_per_clock.rst``).
 
-The recovery bench at ss_cold still stops, 1.35 clocks into its 0.5 V overload and 0.39 us after
-a fall of the clock, outside the guard's window. It is open in ``signoff/pending``.
+The recovery runs also stopped, 0.4 us after a fall of the clock and outside the guard's window,
+at the end of an OTA slew. That stop has its own cure, described in ``doc/failure_recovery.rst``.
