@@ -3,7 +3,7 @@
 CONFIG := signoff/orcavel.toml
 LOGIC := build/dwa_cosim.so
 
-.PHONY: all logic layout sim test signoff pytest pending crossings clean
+.PHONY: all logic model layout sim test signoff pytest pending crossings clean
 
 all: logic
 
@@ -12,6 +12,13 @@ logic: $(LOGIC)
 
 $(LOGIC): rtl/dwa.sv rtl/dwa_cosim.sv rtl/build_cosim.tcl
 	tclsh rtl/build_cosim.tcl
+
+# Real-number loop model for Icarus
+model: build/loop_model.vvp
+
+build/loop_model.vvp: rtl/loop_model.sv rtl/dwa.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/loop_model.sv rtl/dwa.sv
 
 # First integrator layout: GDS of ota, cmfb, sc1 and integ1 in build/layout
 layout:

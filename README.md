@@ -78,6 +78,7 @@ off. SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | builds the DWA logic for ngspice's d_cosim (`build/dwa_cosim.so`) |
+| `make model` | builds the real-number loop model for Icarus (`build/loop_model.vvp`), which the model benches also build for themselves |
 | `make layout` | draws ota, cmfb, sc1 and integ1 with Magic (`build/layout/*.gds`) |
 | `make sim` | builds both, then runs the DC-tracking bench at the typical corner |
 | `make test` | runs `signoff run` on `signoff/orcavel.toml` and `signoff/integ1.toml`, the tests, and prints the open items |
