@@ -227,9 +227,10 @@ tt and ss_cold with the released recovery bench, whose windows and step limit ch
 
 One DC-tracking run of 116 clocks takes about 13 CPU-minutes at tt in run A. The DWA logic delays selp and
 seln by up to 1.6 ns after the rise of p2 at the slow corner, so the co-simulation gives it 2 ns.
-With DWA_EN = 0 the circuit keeps fixed thermometer selection: one hand run of 52 clocks at tt and
-+0.25 V (an earlier comparator and first OTA) showed no clock whose selection differed from units
-0 to count - 1, no DOUT error, and a mean code within 0.009 LSB of ideal over 32 clocks.
+With DWA_EN = 0 the circuit keeps fixed thermometer selection. A hand run of the model_agreement
+transistor deck with DWA_EN = 0, at tt and +0.25 V on the released circuit, found no unit off the
+order 0 to count - 1 and no DOUT error in the 48 clocks it compared, and a mean code of 5.719
+against the ideal 5.6875 over 32 clocks (+0.031 LSB).
 
 Plots
 -----

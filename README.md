@@ -62,7 +62,7 @@ One DC-tracking run of 116 clocks simulates 624 MOS (ota, cmfb and sc1 extracted
 0 V it took 788 s of analysis time in the sign-off run, with eight simulations sharing the eight
 cores of this machine. The step guard of
 `doc/failure_timestep.rst` lets every run finish and costs time points, so a run costs twice the
-plan's budget, and CI takes about 50 minutes on 8 cores against the 30 it should.
+plan's budget, and CI (`.ci/run` on a clean clone) took 53 minutes on 8 cores against the 30 it should.
 
 ![integ1 layout](doc/integ1_layout.png)
 
