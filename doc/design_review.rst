@@ -152,7 +152,7 @@ every row that is still open.
      - medium
      - All seven thresholds found at once, each comparator from its own source.
      - ``quantizer_offset``, 40 samples at ss_cold
-     - 8 clocks a sample; about 55 s of CPU a sample
+     - done; 8 clocks a sample, 27 to 34 s a sample in CI
    * - L7
      - ``ota2_ac`` has no operating point in the frozen states, because the comparator top plates
        float.
