@@ -57,9 +57,9 @@ XD high high high high low low low low low low low high high high p2d
 
 * Stand in for the seven comparators and the quantizer wiring
 * Each phase gets about twice the gate and wire capacitance that the seven comparators put on it.
-XCQ_p2b p2b 0 cparasitic c=110f
-XCQ_p2d p2d 0 cparasitic c=170f
-XCQ_p2db p2db 0 cparasitic c=170f
+XCQ_p2b p2b 0 cparasitic c=230f
+XCQ_p2d p2d 0 cparasitic c=200f
+XCQ_p2db p2db 0 cparasitic c=200f
 XCQ_lat lat 0 cparasitic c=150f
 
 .save v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(lat) v(vddd) i(vddd)

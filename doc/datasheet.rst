@@ -70,6 +70,8 @@ simulated from the extracted layout of the first integrator and every other bloc
 schematic. "Model" means the real-number loop model, fed by block runs at the same corner. Run B
 is ``signoff run signoff/integ1.toml``. Run C is ``signoff sim signoff/orcavel.toml recovery`` at
 tt and ss_cold with the released recovery bench, whose windows and step limit changed after run A.
+Run D is ``signoff sim signoff/orcavel.toml clockgen`` at the four corners with the released
+bench, whose stand-in loads for the comparators grew after run A.
 
 .. list-table::
    :header-rows: 1
@@ -160,10 +162,10 @@ tt and ss_cold with the released recovery bench, whose windows and step limit ch
      - A
    * - clock_nonoverlap, clock_lag, clock_edge
      - at least 1 ns, at least 0.2 ns, at most 2 ns
-     - 1.64 ns, 0.32 ns, 0.46 ns
+     - 1.64 ns, 0.31 ns, 0.75 ns
      - ff_hot, ff_hot, ss_hot
      - schematic
-     - A
+     - D
    * - switch_ron_c, dac_edge
      - at most 5 ns, at most 2 ns
      - 3.18 ns, 0.68 ns

@@ -193,4 +193,4 @@ every row that is still open.
      - low
      - Delay stages of one inverter into a cap_cmim; rows on the gap and the p1-to-p1d lag.
      - ``clock_nonoverlap``, ``clock_lag`` at every corner; ``make crossings``
-     - done; gap 1.64 ns and lag 0.32 ns worst (ff_hot)
+     - done; gap 1.64 ns and lag 0.31 ns worst (ff_hot)

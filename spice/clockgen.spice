@@ -4,7 +4,7 @@
 
 * Square up the clock
 Xclkb clkb clk vddd vss sg13g2_inv_1 ; one gate on the pin, behind its 1 kOhm
-Xclkt clkt clkb vddd vss sg13g2_inv_1 ; drives one NOR input
+Xclkt clkt clkb vddd vss sg13g2_inv_1 ; drives one NOR input and the strobe gate
 
 * Hold each phase off until the delayed phase of the other has fallen
 Xgate1 n1 clkb p2d vddd vss sg13g2_nor2_1 ; its slow series pull-up adds to the gap
@@ -39,7 +39,7 @@ Xlag2b a2d l2 vddd vss sg13g2_inv_2
 Xp1 p1 a1 vddd vss sg13g2_buf_4 ; 0.2 pF of switches and CMFB, 0.5 ns edges at ss_hot
 Xp1b p1b a1 vddd vss sg13g2_inv_4 ; CMFB PMOS only, but sized as p1 for equal edges
 Xp2 p2 a2 vddd vss sg13g2_buf_4 ; as p1
-Xp2b p2b a2 vddd vss sg13g2_inv_4 ; CMFB and comparator resets, 0.17 pF
+Xp2b p2b a2 vddd vss sg13g2_inv_4 ; CMFB and comparator resets, 0.22 pF
 
 * Drive the delayed phases
 Xp1d p1d a1d vddd vss sg13g2_buf_8 ; 0.3 pF of sampling switches

@@ -15,7 +15,7 @@ XCBN botn vss cap_cmim w=5u l=5u
 * Bottom plates to the input while p2d is low
 * They stay on the input through the decision, so no switch edge falls inside it.
 XSVPN botp p2db vp vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; narrow for little channel charge, long L for a low threshold at mid-rail
-XSVPP botp p2d vp vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the NMOS, settles 91 fF well within p1 at ss_cold
+XSVPP botp p2d vp vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the NMOS; the pair settles a 0.3 V step on 91 fF to 0.3 mV in 62 ns at ss_cold
 XSVNN botn p2db vn vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSVNP botn p2d vn vdda sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
