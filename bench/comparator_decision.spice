@@ -11,10 +11,10 @@
 
 .param vdd=1.2
 .param period=3.90625u
-.param lead=0.3u
-* Tighten reltol for the latches' edges: at 1e-3, 4 of 40 mismatch samples at ss_cold stopped with
-* "timestep too small" at a clock edge.
-.option method=gear reltol=1e-4
+.param lead=1.953125u
+* Run at the sign-off's reltol of 1e-3
+* Against 1e-4 the thresholds of two ss_cold samples agreed within the 1 mV search step, at half the
+* CPU. The clock generator with delay cells no longer stops the latches' edges at 1e-3.
 
 * Supplies ramped in 50 ns, as the modulator starts
 Vdda vdda 0 pwl(0 0 50n {vdd})
@@ -34,9 +34,10 @@ XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 Ibias 0 ibias 5u
 XBIAS ibias vbias vbias vcmo vcmi vcml vbcm vbias 0 bias
 
-* Clock through 1 kOhm, p1 first, the first fall at lead
-* Edges of 2 ns stopped the ff_hot run with "timestep too small" at a fall of the clock.
-Vclk clksrc 0 pulse({vdd} 0 {lead} 5n 5n {period/2-5n} {period})
+* Clock through 1 kOhm with 1 ns edges, starting in p2 so that the first strobe already decides
+* On 5 ns edges ngspice stepped across the switching behind the pin and stopped with "timestep too
+* small" (doc/failure_clock_ramps.rst).
+Vclk clksrc 0 pulse(0 {vdd} {lead} 1n 1n {period/2-1n} {period})
 Rclk clksrc clk 1k
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
 
@@ -140,17 +141,24 @@ Blow7 low7 0 v=min(v(xc7.outa), v(xc7.outb))
 
 .control
 let period = 3.90625e-6
-let lead = 0.3e-6
+let lead = period/2
+
+* Search each threshold over +-8 mV of ideal, halving all seven intervals once a clock
+* Without mismatch every threshold lies within 3 mV of ideal, and six decisions leave 0.25 mV.
+let range = 0.008
+let steps = 6
 let ideal = 0.1*(vector(7) - 3)
-let lo = ideal - 0.032
-let hi = ideal + 0.032
+let lo = ideal - range
+let hi = ideal + range
 let vin = (lo + hi)/2
 let above = vector(7)
+let first_up = vector(7)
 
-* Decide once at lead, then halve every interval at once, one clock a step
-* Clock n decides when p1 falls at lead + n period; its input is set in the middle of p2 before.
-let steps = 10
-let tend = lead + (steps + 3)*period + 0.3e-6
+* Set each pair of sources to its input
+* Decision n comes as p1 falls at lead + (n - 1/2) period. The stop in the middle of the p2 that
+* follows reads it and sets the input for the next p1. After the search, two more clocks decide
+* 1 mV inside each end of the final interval, so that each input lies 0.75 to 1 mV from the
+* threshold and never further.
 let k = 0
 while k < 7
   let j = k + 1
@@ -162,35 +170,70 @@ while k < 7
   alter $source dc = $&half
   let k = k + 1
 end
-let tpause = lead + period/4
-stop when time > $&tpause
-tran 2n $&tend 0 20n uic
+let clocks = steps + 2
+let tend = lead + clocks*period
 let reached = 1
 let step = 1
-while step <= steps
-  delete all
-  let tpause = lead + step*period + period/4
+while step <= clocks
+  let tpause = lead + (step - 0.25)*period
   stop when time > $&tpause
-  resume
+  if step = 1
+    tran 2n $&tend 0 100n uic
+  else
+    resume
+  end
+  delete all
   let last = length(time) - 1
   if time[last] < tpause
     let reached = 0
+    break
   end
-  let k = 0
-  while k < 7
-    let j = k + 1
-    let above[k] = v(thp$&j)[last] - v(thn$&j)[last]
-    if above[k] > 0
-      let hi[k] = vin[k]
-    else
-      let lo[k] = vin[k]
+
+  * Halve each interval on its comparator's decision
+  if step <= steps
+    let k = 0
+    while k < 7
+      let j = k + 1
+      let above[k] = v(thp$&j)[last] - v(thn$&j)[last]
+      if above[k] > 0
+        let hi[k] = vin[k]
+      else
+        let lo[k] = vin[k]
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let vin = (lo + hi)/2
+    echo comparator_decision: search step $&step of $&steps
   end
-  let vin = (lo + hi)/2
+
+  * Decide first against the last search decision, then back, so that both outputs change
   if step = steps
-    let vin = (lo + hi)/2 - 0.01
+    let k = 0
+    while k < 7
+      if above[k] > 0
+        let vin[k] = hi[k] - 0.001
+        let first_up[k] = 0
+      else
+        let vin[k] = lo[k] + 0.001
+        let first_up[k] = 1
+      end
+      let k = k + 1
+    end
   end
+  if step = steps + 1
+    let k = 0
+    while k < 7
+      if first_up[k] > 0
+        let vin[k] = hi[k] - 0.001
+      else
+        let vin[k] = lo[k] + 0.001
+      end
+      let k = k + 1
+    end
+    echo comparator_decision: first decision clock done
+  end
+
+  * Set the next inputs
   let k = 0
   while k < 7
     let j = k + 1
@@ -202,64 +245,35 @@ while step <= steps
     alter $source dc = $&half
     let k = k + 1
   end
-  echo comparator_decision: search step $&step of $&steps
   let step = step + 1
 end
 let threshold = (lo + hi)/2
+echo comparator_decision: decision clocks done
 
 * Fail the search if a threshold sits at an end of its range
+let width = 2*range/2^steps
 let found = 1
-if vecmax(abs(threshold - ideal)) > 0.0315
+if vecmax(abs(threshold - ideal)) > range - width
   let found = 0
+  echo comparator_decision: a threshold lies beyond the search range
 end
-
-* Decide 10 mV below, then 1 mV above, then 1 mV below each threshold
-let offsets = vector(2)
-let offsets[0] = 0.001
-let offsets[1] = -0.001
-let round = 0
-while round < 2
-  delete all
-  let tpause = lead + (steps + 1 + round)*period + period/4
-  stop when time > $&tpause
-  resume
-  let last = length(time) - 1
-  if time[last] < tpause
-    let reached = 0
-  end
-  let k = 0
-  while k < 7
-    let j = k + 1
-    let half = (threshold[k] + offsets[round])/2
-    set source = vsp$&j
-    alter $source dc = $&half
-    let half = -half
-    set source = vsn$&j
-    alter $source dc = $&half
-    let k = k + 1
-  end
-  let round = round + 1
-end
-delete all
-resume
-let last = length(time) - 1
-if time[last] < tend - 1e-9
-  let reached = 0
-end
-echo comparator_decision: decision clocks done
 
 * Time each commit against the rise of p2
 * An output keeps its value where the new decision equals the last one, so the commit is the
 * fall of the latch's low side, or the later edge of thp and thn where they change.
-let tsupply = tend - 0.1e-6
-meas tran supply find v(vdda) at=$&tsupply
-let half = supply/2
+let tsupply = tpause - 0.1e-6
+let supply = 0
+let half = 0
 let margin = vector(14)
 let decision = vector(14)
 let valid = found*reached
+if valid > 0
+  meas tran supply find v(vdda) at=$&tsupply
+  let half = supply/2
+end
 let round = 0
-while round < 2
-  let tfrom = lead + (steps + 2 + round)*period - 50e-9
+while (round < 2) and (valid > 0)
+  let tfrom = lead + (steps + 0.5 + round)*period - 50e-9
   meas tran tlat when v(lat)=$&half rise=1 td=$&tfrom
   meas tran tp2 when v(p2)=$&half rise=1 td=$&tfrom
   let tbefore = tlat - 1e-9
@@ -271,7 +285,10 @@ while round < 2
     meas tran start_p find v(thp$&j) at=$&tbefore
     meas tran end_p find v(thp$&j) at=$&tcheck
     meas tran end_n find v(thn$&j) at=$&tcheck
-    let wanted = 1 - round
+    let wanted = first_up[k]
+    if round = 1
+      let wanted = 1 - first_up[k]
+    end
     if (end_p > half) ne wanted
       let valid = 0
     end
@@ -295,11 +312,14 @@ while round < 2
   end
   let round = round + 1
 end
+
 * Take the comparators' supply power over the last full clock
-let tfrom = lead + (steps + 2)*period
-let tto = lead + (steps + 3)*period
-meas tran charge integ i(Vdda) from=$&tfrom to=$&tto
-let power = -1e6*supply*charge/period/7
+let power = 0
+if valid > 0
+  let tfrom = tpause - period
+  meas tran charge integ i(Vdda) from=$&tfrom to=$&tpause
+  let power = -1e6*supply*charge/period/7
+end
 
 * Report, or print nothing when a decision went the wrong way
 if valid > 0

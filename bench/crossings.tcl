@@ -12,6 +12,7 @@ set benches {
 set corners {
     ss_cold_bcs {ss 1.08 -40 bcs}
     ff_hot_wcs {ff 1.08 85 wcs}
+    ff_cold_bcs {ff 1.32 -40 bcs}
 }
 
 # Queue one run per bench and corner
@@ -148,8 +149,10 @@ set text {}
 lappend text "Crossing runs" "=============" ""
 lappend text "The corners of the sign-off move process, supply, temperature and passives together.\
 The specification's ranges also allow them to cross, so each block's shortest bench is run once\
-more, outside CI, at the two crossings below. The passives are at the extreme opposite to the\
-transistors, and both crossings take the low supply. You can repeat these runs with\
+more, outside CI, at the three crossings below. In the first two the passives are at the extreme\
+opposite to the transistors and the supply is low. The third is the fastest condition that the\
+ranges allow (fast MOS and passives, high supply, cold), where the clock generator's delays are\
+shortest. You can repeat these runs with\
 ``make crossings``, which takes about [expr {($elapsed + 59) / 60}] minutes on two cores."
 lappend text ""
 lappend text ".. list-table:: Crossing corners" "   :header-rows: 1" ""

@@ -4,7 +4,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../spice/clockgen.spice
 .include ../spice/bias.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
@@ -12,7 +11,6 @@
 .include ../spice/sc2.spice
 .include ../spice/dac_driver.spice
 .include ../spice/integ1.spice
-.include ../spice/integ2.spice
 
 .param vdd=1.2
 .param tclk=3.90625u
@@ -39,40 +37,65 @@ CRN vrefn 0 100n
 * bias current from its own supply
 IBIAS 0 ibias 5u
 
-* clock and reset for four clocks through 1 kOhm with 0.5 ns edges
-VCLK clk_source 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
+* reset for four clocks through 1 kOhm with 0.5 ns edges
 VRST rst_source 0 pwl(0 {vdd} {4*tclk} {vdd} {4*tclk+0.5n} 0)
-RCLK clk_source clk 1k
 RRST rst_source rst_in 1k
+
+* Drive the phases from sources through 1 kOhm with the clock generator's typical timing: p1
+* rises 3 ns into each clock, p1d and p2d lag by 0.5 ns, and 2.5 ns separate p1 and p2.
+* The generator's delay cells took more than half of this run's time points, and the
+* settling after p2 rises does not depend on them.
+VP1 p1_source 0 pulse(0 {vdd} 3n 0.5n 0.5n {tclk/2-2.5n} {tclk})
+VP1B p1b_source 0 pulse({vdd} 0 3n 0.5n 0.5n {tclk/2-2.5n} {tclk})
+VP1D p1d_source 0 pulse(0 {vdd} 3.5n 0.5n 0.5n {tclk/2-2.5n} {tclk})
+VP1DB p1db_source 0 pulse({vdd} 0 3.5n 0.5n 0.5n {tclk/2-2.5n} {tclk})
+VP2 p2_source 0 pulse(0 {vdd} {tclk/2+4n} 0.5n 0.5n {tclk/2-5.5n} {tclk})
+VP2B p2b_source 0 pulse({vdd} 0 {tclk/2+4n} 0.5n 0.5n {tclk/2-5.5n} {tclk})
+VP2D p2d_source 0 pulse(0 {vdd} {tclk/2+4.5n} 0.5n 0.5n {tclk/2-5.5n} {tclk})
+VP2DB p2db_source 0 pulse({vdd} 0 {tclk/2+4.5n} 0.5n 0.5n {tclk/2-5.5n} {tclk})
+RP1 p1_source p1 1k
+RP1B p1b_source p1b 1k
+RP1D p1d_source p1d 1k
+RP1DB p1db_source p1db 1k
+RP2 p2_source p2 1k
+RP2B p2b_source p2b 1k
+RP2D p2d_source p2d 1k
+RP2DB p2db_source p2db 1k
 
 * code 0: every unit to the negative reference, as the logic drives it
 VSELP selp 0 0
 VSELN seln 0 {vdd}
 
-* clock phases, reset drivers and bias as in the modulator
-XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
+* reset drivers and bias as in the modulator
 XRSTB rstb rst_in vddd 0 sg13g2_inv_2
 XRST rst rstb vddd 0 sg13g2_inv_2
-XBIAS ibias ib1 ib2 vcmo vcmi vcml vbcm vdda 0 bias
+XBIAS ibias ib1 vdda vcmo vcmi vcml vbcm vdda 0 bias
 XDRV selp selp selp selp selp selp selp seln seln seln seln seln seln seln p2d
 + onp0 onp1 onp2 onp3 onp4 onp5 onp6 onpb0 onpb1 onpb2 onpb3 onpb4 onpb5 onpb6
 + onn0 onn1 onn2 onn3 onn4 onn5 onn6 onnb0 onnb1 onnb2 onnb3 onnb4 onnb5 onnb6
 + vddd 0 dac_driver
 
-* first integrator, loaded by the second
+* first integrator
 XI1 vinp vinn vrefp vrefn vcmi vcmo vbcm ib1 v1p v1n
 + onp0 onp1 onp2 onp3 onp4 onp5 onp6 onpb0 onpb1 onpb2 onpb3 onpb4 onpb5 onpb6
 + onn0 onn1 onn2 onn3 onn4 onn5 onn6 onnb0 onnb1 onnb2 onnb3 onnb4 onnb5 onnb6
 + p1 p1b p1d p1db p2 p2b rst rstb vdda 0 integ1
-XI2 v1p v1n vrefp vrefn vcmi vcmo vbcm ib2 v2p v2n
+
+* Load V1 with the second stage's capacitor network, its summing nodes and outputs held at
+* their nominal levels. The second amplifier is left out, because V1 reaches sc2 only through
+* switches that are open in p2, and in p1 the top plates sit on VCMI.
+VSUM2 sum2 0 pwl(0 0 50n {vdd/4})
+VOUT2 out2 0 pwl(0 0 50n {vdd/2})
+XL2 v1p v1n vrefp vrefn vcmi sum2 sum2 out2 out2
 + onp0 onp1 onp2 onp3 onp4 onp5 onp6 onpb0 onpb1 onpb2 onpb3 onpb4 onpb5 onpb6
 + onn0 onn1 onn2 onn3 onn4 onn5 onn6 onnb0 onnb1 onnb2 onnb3 onnb4 onnb5 onnb6
-+ p1 p1b p1d p1db p2 p2b rst rstb vdda 0 integ2
++ p1 p1d p1db p2 rst rstb vdda 0 sc2
 
 .save v(v1p) v(v1n) v(p2) v(vdda)
 .tran 5n {5*tclk} 0 20n uic
 
 .control
+echo "int1_settle: five clocks from power-up, the last one measured"
 run
 
 * first integration phase after reset: V1 steps by g1 x 0.8 V = 0.4 V
@@ -123,6 +146,8 @@ if measured
 else
   echo "int1_settle: a measure failed, so the bench prints no figure"
 end
+
+rusage elapsed
 
 * stop here, because batch mode would otherwise run the netlist's transient again
 quit

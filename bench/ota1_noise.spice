@@ -48,7 +48,7 @@ XSC vinp vinn vrefp vrefn vcmi sump sumn outp outn
 + 0 0 0 0 selected selected selected high high high high 0 0 0
 + 0 0 high high 0 rstb vdda 0 sc1
 XA amp_inp sump outp outn cmc ib1 vdda 0 ota
-XF outp outn cmc vcmo vbcm 0 high high 0 vdda 0 cmfb
+XF outp outn cmc vcmo vbcm 0 high high 0 0 vdda 0 cmfb
 XL outp outn vrefp vrefn vcmi sum2 sum2 out2 out2
 + selected selected selected selected 0 0 0 0 0 0 0 high high high
 + 0 0 0 0 selected selected selected high high high high 0 0 0
@@ -57,15 +57,30 @@ XL outp outn vrefp vrefn vcmi sum2 sum2 out2 out2
 * Put the noise analysis input in series with the OTA's positive input
 VNOISE amp_inp sumn dc 0 ac 0
 
-* Servo the operating point, because the summing nodes and cmc see only capacitors at
-* DC. The output common mode goes to VCMO, the differential output to zero and the
-* summing nodes to VCMI, through noiseless resistors far above the loop impedances.
-BC cmc_set 0 v=v(vbcm)+10*((v(outp)+v(outn))/2-v(vcmo))
-RC cmc_set cmc 100meg noisy=0
+* Bias cmc at the level that the clocked CMFB settles to, where the sensing capacitors hold
+* the outputs' common mode VCMO - vbcm above cmc. The servo is noiseless and fades below 1 Hz.
+BCE cmc_error 0 v=(v(outp)+v(outn))/2-v(cmc)-v(vcmo)+v(vbcm)
+RCE cmc_error cmc_slow 1meg noisy=0
+CCE cmc_slow 0 1u
+GCE 0 cmc cmc_slow 0 10u
+
+* Servo the summing nodes to VCMI and the differential output to zero, because the summing
+* nodes see only capacitors at DC, through noiseless resistors far above the loop impedances.
 BSP sump_set 0 v=v(vcmi)+0.1*(v(outp)-v(outn))
 BSN sumn_set 0 v=v(vcmi)-0.1*(v(outp)-v(outn))
 RSP sump_set sump 10meg noisy=0
 RSN sumn_set sumn 10meg noisy=0
+
+* Hold the summing nodes' common mode with a second servo that fades below 1 Hz. Leakage into
+* them reaches 2 nA at ff_hot and would lift it by 20 mV through the 10 MOhm alone.
+BSCE sum_error 0 v=v(vcmi)-(v(sump)+v(sumn))/2
+RSCE sum_error sum_slow 1meg noisy=0
+CSCE sum_slow 0 1u
+GSCP 0 sump sum_slow 0 10u
+GSCN 0 sumn sum_slow 0 10u
+
+* Start the operating point near the settled levels
+.nodeset v(cmc)={vdd/4} v(outp)={vdd/2} v(outn)={vdd/2} v(sump)={vdd/4} v(sumn)={vdd/4}
 
 * Check that rppd makes noise, by the kT/C of a kit resistor and capacitor
 VRCHECK rcheck_in 0 dc 0 ac 1

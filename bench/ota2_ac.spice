@@ -14,16 +14,10 @@
 .include ../spice/quantizer.spice
 
 .param vdd=1.2
-.param tclk=3.90625u
 .param vin={0.4/7}
-.param state=2 cmtarget={vdd/2} cmcguess=0.3
 .option method=gear reltol=1e-4
 
-* Give every node 1 TOhm to ground, because the comparators' top plates and latch tails float
-* in the frozen sampling state and would leave the operating point undefined.
-.option rshunt=1e12
-
-* Supply the clocked OTA and bias from their own sources for power
+* Supply the OTA and the bias from their own sources for power
 VDDA vdda 0 {vdd}
 VOTA vdda_ota 0 {vdd}
 VBIAS vdda_bias 0 {vdd}
@@ -44,71 +38,21 @@ VIN vinn_source 0 {vdd/2-vin/2}
 VSEL selected 0 {vdd}
 VRST rstb 0 {vdd}
 
-* Clock the run from p1 with 2 ns edges and 2.5 ns non-overlap, and strobe the latches in the gap
-VP1 p1_source 0 dc {vdd} pulse({vdd} 0 {tclk/2-6n} 2n 2n {tclk/2+4n} {tclk})
-VP1B p1b_source 0 dc 0 pulse(0 {vdd} {tclk/2-6n} 2n 2n {tclk/2+4n} {tclk})
-VP1D p1d_source 0 dc {vdd} pulse({vdd} 0 {tclk/2-4.5n} 2n 2n {tclk/2+4n} {tclk})
-VP1DB p1db_source 0 dc 0 pulse(0 {vdd} {tclk/2-4.5n} 2n 2n {tclk/2+4n} {tclk})
-VP2 p2_source 0 dc 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-8n} {tclk})
-VP2B p2b_source 0 dc {vdd} pulse({vdd} 0 {tclk/2} 2n 2n {tclk/2-8n} {tclk})
-VP2D p2d_source 0 dc 0 pulse(0 {vdd} {tclk/2+1.5n} 2n 2n {tclk/2-8n} {tclk})
-VP2DB p2db_source 0 dc {vdd} pulse({vdd} 0 {tclk/2+1.5n} 2n 2n {tclk/2-8n} {tclk})
-VLAT lat_source 0 dc 0 pulse(0 {vdd} {tclk/2-3n} 2n 2n 1n {tclk})
-RLAT lat_source lat 1k
-RP1 p1_source p1 1k
-RP1B p1b_source p1b 1k
-RP1D p1d_source p1d 1k
-RP1DB p1db_source p1db 1k
-RP2 p2_source p2 1k
-RP2B p2b_source p2b 1k
-RP2D p2d_source p2d 1k
-RP2DB p2db_source p2db 1k
-
-* Reset the run for its first two clocks
-VRUNR run_rst_source 0 dc {vdd} pwl(0 {vdd} {2*tclk} {vdd} {2*tclk+2n} 0)
-VRUNRB run_rstb_source 0 dc 0 pwl(0 0 {2*tclk} 0 {2*tclk+2n} {vdd})
-RRUNR run_rst_source run_rst 1k
-RRUNRB run_rstb_source run_rstb 1k
-
-* Build the clocked integrator
-IRUN 0 run_ibias 5u
-XRUNB run_ibias vdda run_ib2 run_vcmo run_vcmi run_vcml run_vbcm vdda_bias 0 bias
-RRUNP vinp_source run_vinp 1k
-RRUNN vinn_source run_vinn 1k
-XRUNSC run_vinp run_vinn vrefp vrefn run_vcmi run_sump run_sumn run_outp run_outn
-+ run_onp0 run_onp1 run_onp2 run_onp3 run_onp4 run_onp5 run_onp6 run_onpb0 run_onpb1 run_onpb2 run_onpb3 run_onpb4 run_onpb5 run_onpb6
-+ run_onn0 run_onn1 run_onn2 run_onn3 run_onn4 run_onn5 run_onn6 run_onnb0 run_onnb1 run_onnb2 run_onnb3 run_onnb4 run_onnb5 run_onnb6
-+ p1 p1d p1db p2 run_rst run_rstb vdda 0 sc2
-XRUND selected selected selected selected 0 0 0 0 0 0 0 selected selected selected p2d
-+ run_onp0 run_onp1 run_onp2 run_onp3 run_onp4 run_onp5 run_onp6 run_onpb0 run_onpb1 run_onpb2 run_onpb3 run_onpb4 run_onpb5 run_onpb6
-+ run_onn0 run_onn1 run_onn2 run_onn3 run_onn4 run_onn5 run_onn6 run_onnb0 run_onnb1 run_onnb2 run_onnb3 run_onnb4 run_onnb5 run_onnb6
-+ vdda 0 dac_driver
-XRUNA run_sumn run_sump run_outp run_outn run_cmc run_ib2 vdda_ota 0 ota
-XRUNF run_outp run_outn run_cmc run_vcmo run_vbcm p1 p1b p2 p2b vdda 0 cmfb
-XRUNQ run_outp run_outn vrefp vrefn run_thp0 run_thp1 run_thp2 run_thp3 run_thp4 run_thp5 run_thp6
-+ run_thn0 run_thn1 run_thn2 run_thn3 run_thn4 run_thn5 run_thn6 lat p2b p2d p2db run_vcml vdda 0 quantizer
-
-* Servo the output common mode to VCMO for the starting point, because cmc sees only
-* capacitors at DC. Through 1 GOhm the servo moves a few fC a clock in the run, far
-* below what the CMFB moves.
-BRUNC run_cmc_set 0 v=v(run_vbcm)+10*((v(run_outp)+v(run_outn))/2-v(run_vcmo))
-RRUNC run_cmc_set run_cmc 1g noisy=0
-
-* Freeze the switches in p2 or p1 as the parameter state says
-VSP1 state_p1 0 {state==1 ? vdd : 0}
-VSP1B state_p1b 0 {state==1 ? 0 : vdd}
-VSP1D state_p1d 0 {state==1 ? vdd : 0}
-VSP1DB state_p1db 0 {state==1 ? 0 : vdd}
-VSP2 state_p2 0 {state==2 ? vdd : 0}
-VSP2B state_p2b 0 {state==2 ? 0 : vdd}
-VSP2D state_p2d 0 {state==2 ? vdd : 0}
-VSP2DB state_p2db 0 {state==2 ? 0 : vdd}
+* Freeze the switches in p2; the control block moves them to p1 and back
+VSP1 state_p1 0 0
+VSP1B state_p1b 0 {vdd}
+VSP1D state_p1d 0 0
+VSP1DB state_p1db 0 {vdd}
+VSP2 state_p2 0 {vdd}
+VSP2B state_p2b 0 0
+VSP2D state_p2d 0 {vdd}
+VSP2DB state_p2db 0 0
 
 * Build the frozen integrator with the quantizer as its load. Keep the latches in reset
 * in both states, because in p2 the comparator inputs are open either way and a latch
 * strobed at an operating point has no defined decision.
 IS 0 s_ibias 5u
-XSB s_ibias vdda s_ib2 s_vcmo s_vcmi s_vcml s_vbcm vdda 0 bias
+XSB s_ibias vdda s_ib2 s_vcmo s_vcmi s_vcml s_vbcm vdda_bias 0 bias
 RSP vinp_source s_vinp 1k
 RSN vinn_source s_vinn 1k
 XSSC s_vinp s_vinn vrefp vrefn s_vcmi s_sump s_sumn s_outp s_outn
@@ -119,8 +63,8 @@ XSD selected selected selected selected 0 0 0 0 0 0 0 selected selected selected
 + s_onp0 s_onp1 s_onp2 s_onp3 s_onp4 s_onp5 s_onp6 s_onpb0 s_onpb1 s_onpb2 s_onpb3 s_onpb4 s_onpb5 s_onpb6
 + s_onn0 s_onn1 s_onn2 s_onn3 s_onn4 s_onn5 s_onn6 s_onnb0 s_onnb1 s_onnb2 s_onnb3 s_onnb4 s_onnb5 s_onnb6
 + vdda 0 dac_driver
-XSA s_sumn s_sump s_amp_outp s_amp_outn s_cmc s_ib2 vdda 0 ota
-XSF s_outp s_outn s_cmc s_vcmo s_vbcm state_p1 state_p1b state_p2 state_p2b vdda 0 cmfb
+XSA s_sumn s_sump s_amp_outp s_amp_outn s_cmc s_ib2 vdda_ota 0 ota
+XSF s_outp s_outn s_cmc s_vcmo s_vbcm state_p1 state_p1b state_p2 state_p2b 0 vdda 0 cmfb
 XSQ s_outp s_outn vrefp vrefn s_thp0 s_thp1 s_thp2 s_thp3 s_thp4 s_thp5 s_thp6
 + s_thn0 s_thn1 s_thn2 s_thn3 s_thn4 s_thn5 s_thn6 0 state_p2b state_p2d state_p2db s_vcml vdda 0 quantizer
 
@@ -130,61 +74,94 @@ VTN s_amp_outn s_outn dc 0 ac 0
 ITP 0 s_outp dc 0 ac 0
 ITN 0 s_outn dc 0 ac 0
 
-* Servo the frozen state's operating point, because its summing nodes and cmc see only
-* capacitors at DC. The output common mode goes to the level the clocked run settles
-* to, the differential output to zero and the summing nodes to VCMI. The resistors are
-* noiseless and large enough that the servos change the loop gains near crossover by
-* a few percent at most.
-VCMSET cmset 0 {cmtarget}
-BSC s_cmc_set 0 v={cmcguess}+10*((v(s_outp)+v(s_outn))/2-v(cmset))
-RSC s_cmc_set s_cmc 100meg noisy=0
-BSSP s_sump_set 0 v=v(s_vcmi)+0.1*(v(s_outp)-v(s_outn))
-BSSN s_sumn_set 0 v=v(s_vcmi)-0.1*(v(s_outp)-v(s_outn))
+* Bias cmc at the level that the clocked CMFB settles to. Each bank arrives charged to
+* VCMO - vbcm and shares with the sensing capacitors, so in steady state these hold the
+* outputs' common mode exactly VCMO - vbcm above cmc. The servo enforces that at DC and fades
+* below 1 Hz, so it loads cmc by nothing the loop gains can see.
+BCE s_cmc_error 0 v=(v(s_outp)+v(s_outn))/2-v(s_cmc)-v(s_vcmo)+v(s_vbcm)
+RCE s_cmc_error s_cmc_slow 1meg noisy=0
+CCE s_cmc_slow 0 1u
+GCE 0 s_cmc s_cmc_slow 0 10u
+
+* Servo the summing nodes to VCMI, or with VSHIFT at 1 to VCMI + 0.6 - VCMO, where they settle
+* in the modulator because sc2 samples V1 at VCMO and integrates from the references at 0.6 V.
+* The differential output goes to the level of VHOLD. The summing nodes see only capacitors at
+* DC, and the servos are noiseless and large enough that they change the loop gains near
+* crossover by a few percent at most.
+VHOLD hold 0 0
+VSHIFT shift 0 0
+BSCM s_sum_cm 0 v=v(s_vcmi)+v(shift)*((v(vrefp)+v(vrefn))/2-v(s_vcmo))
+BSSP s_sump_set 0 v=v(s_sum_cm)+0.1*(v(s_outp)-v(s_outn)-v(hold))
+BSSN s_sumn_set 0 v=v(s_sum_cm)-0.1*(v(s_outp)-v(s_outn)-v(hold))
 RSSP s_sump_set s_sump 10meg noisy=0
 RSSN s_sumn_set s_sumn 10meg noisy=0
 
-* Start the frozen operating point from the clocked run's levels
-.nodeset v(s_cmc)={cmcguess} v(s_outp)={cmtarget} v(s_outn)={cmtarget}
-+ v(s_amp_outp)={cmtarget} v(s_amp_outn)={cmtarget}
+* Hold the summing nodes' common mode with a second servo that fades below 1 Hz. Leakage into
+* them reaches 2 nA at ff_hot and would lift it by 20 mV through the 10 MOhm alone.
+BSCE s_sum_error 0 v=v(s_sum_cm)-(v(s_sump)+v(s_sumn))/2
+RSCE s_sum_error s_sum_slow 1meg noisy=0
+CSCE s_sum_slow 0 1u
+GSCP 0 s_sump s_sum_slow 0 10u
+GSCN 0 s_sumn s_sum_slow 0 10u
+
+* Start the operating point near the settled levels
+.nodeset v(s_cmc)={vdd/4} v(s_outp)={vdd/2} v(s_outn)={vdd/2}
++ v(s_amp_outp)={vdd/2} v(s_amp_outn)={vdd/2} v(s_sump)={vdd/4} v(s_sumn)={vdd/4}
 
 * Save only what the figures use
-.save v(run_cmc) v(run_outp) v(run_outn) v(run_vbcm) v(vdda_ota) i(VOTA) i(VBIAS)
-.save v(s_cmc) v(s_outp) v(s_outn) v(s_amp_outp) v(s_amp_outn) v(s_sump) v(s_sumn) i(VTP) i(VTN)
+.save v(s_cmc) v(s_vbcm) v(s_vcmo) v(s_vcmi) v(s_outp) v(s_outn) v(s_amp_outp) v(s_amp_outn)
+.save v(s_sump) v(s_sumn) v(s_sum_cm) v(vdda_ota) i(VOTA) i(VBIAS) i(VTP) i(VTN)
 
 .control
-* Run six clocks, two of them in reset, then take cmc over the last and power over the last three
-echo "ota2_ac: clocked run for the settled cmc and the power"
-tran 10n 23.4375u 0 40n
-meas tran cmc_tran avg v(run_cmc) from=19.53125u to=23.4375u
-meas tran outp_tran avg v(run_outp) from=19.53125u to=23.4375u
-meas tran outn_tran avg v(run_outn) from=19.53125u to=23.4375u
-meas tran vbcm_tran avg v(run_vbcm) from=19.53125u to=23.4375u
-meas tran ota_current avg i(VOTA) from=11.71875u to=23.4375u
-meas tran bias_current avg i(VBIAS) from=11.71875u to=23.4375u
-let supply = v(vdda_ota)[0]
-let outcm_tran = (outp_tran+outn_tran)/2
-let ota_power = -ota_current*supply*1e6
-let bias_power = -bias_current*supply*1e6
-set cmc_tran = "$&cmc_tran"
-set outcm_tran = "$&outcm_tran"
-set vbcm_tran = "$&vbcm_tran"
-set ota_power = "$&ota_power"
-set bias_power = "$&bias_power"
+let missing = -1e30
+set measured = 1
+set measured_swing = 1
 
-* Start the frozen state from the clocked run's levels
-alterparam cmtarget = $outcm_tran
-alterparam cmcguess = $cmc_tran
-
-* Rebuild the circuit for each frozen state, because an operating point that starts
-* from the other state's solution does not always converge.
 foreach state 2 1
-  alterparam state = $state
-  reset
-
+  * Move the frozen switches to the state
   echo "ota2_ac: frozen in p$state, operating point"
+  if $state = 1
+    * Give every node 1 TOhm to ground, because the comparators' top plates float in p1.
+    * Only p1 takes it, because it costs every operating point several hundred iterations.
+    option rshunt=1e12
+    alter VSP1 dc = $high
+    alter VSP1B dc = 0
+    alter VSP1D dc = $high
+    alter VSP1DB dc = 0
+    alter VSP2 dc = 0
+    alter VSP2B dc = $high
+    alter VSP2D dc = 0
+    alter VSP2DB dc = $high
+  end
   op
+
+  * Check that the operating point sits where the servos put it, because a failed one
+  * turns silently into a transient one
+  let outcm = (v(s_outp)+v(s_outn))/2
+  let cmfb_error = outcm-v(s_cmc)-v(s_vcmo)+v(s_vbcm)
+  let hold_error = v(s_outp)-v(s_outn)
+  let sum_cm_error = (v(s_sump)+v(s_sumn))/2-v(s_sum_cm)
+  if abs(cmfb_error) > 1e-3 or abs(hold_error) > 1e-3 or abs(sum_cm_error) > 1e-3
+    echo "ota2_ac: the operating point in p$state misses its servo levels"
+    set measured = 0
+  end
   let cmc_op = v(s_cmc)
   set cmc_op_$state = "$&cmc_op"
+  set outcm_op_$state = "$&outcm"
+
+  * Take the power in the integration state. The OTA and the bias draw their supply
+  * current through current sources and dividers, so the operating point gives the
+  * average over a clock.
+  if $state = 2
+    let supply = v(vdda_ota)
+    let ota_power = -i(VOTA)*supply*1e6
+    let bias_power = -i(VBIAS)*supply*1e6
+    let vbcm = v(s_vbcm)
+    set high = "$&supply"
+    set ota_power = "$&ota_power"
+    set bias_power = "$&bias_power"
+    set vbcm = "$&vbcm"
+  end
 
   echo "ota2_ac: frozen in p$state, differential injection"
   alter VTP acmag = 1
@@ -228,48 +205,102 @@ foreach state 2 1
 
   * Take the OTA gain between its own pins
   let gain = db(({$dm_voltage}.v(s_amp_outp)-{$dm_voltage}.v(s_amp_outn))/({$dm_voltage}.v(s_sumn)-{$dm_voltage}.v(s_sump)))
+  let gain_low = missing
   meas ac gain_low find gain at=1
-  set gain_$state = "$&gain_low"
 
   * Find each phase margin where the loop gain falls through 0 dB
   let dm_db = db(dm_loop)
   let cm_db = db(cm_loop)
   let dm_phase = 180+180/pi*cph(dm_loop)
   let cm_phase = 180+180/pi*cph(cm_loop)
+
+  * Wrap the phases into one turn, because the servos turn them below 1 Hz
+  let dm_phase = dm_phase-360*floor((dm_phase+180)/360)
+  let cm_phase = cm_phase-360*floor((cm_phase+180)/360)
+  let dm_ugf = missing
+  let cm_ugf = missing
+  let dm_pm = missing
+  let cm_pm = missing
   meas ac dm_ugf when dm_db=0 fall=last
   meas ac cm_ugf when cm_db=0 fall=last
   meas ac dm_pm find dm_phase when dm_db=0 fall=last
   meas ac cm_pm find cm_phase when cm_db=0 fall=last
+  if gain_low eq missing or dm_ugf eq missing or cm_ugf eq missing or dm_pm eq missing or cm_pm eq missing
+    echo "ota2_ac: a measure failed in p$state"
+    set measured = 0
+  end
   let dm_ugf = dm_ugf/1e6
   let cm_ugf = cm_ugf/1e6
+  set gain_$state = "$&gain_low"
   set pm_$state = "$&dm_pm"
   set cm_pm_$state = "$&cm_pm"
   set ugf_$state = "$&dm_ugf"
   set cm_ugf_$state = "$&cm_ugf"
+
+  * Hold the outputs at the peak swing in p2 and take the DC gain there
+  if $state = 2
+    echo "ota2_ac: frozen in p2, outputs held at 0.48 V differential"
+    alter VHOLD dc = 0.48
+    alter VSHIFT dc = 1
+    op
+    let outcm = (v(s_outp)+v(s_outn))/2
+    let cmfb_error = outcm-v(s_cmc)-v(s_vcmo)+v(s_vbcm)
+    let swing_op = v(s_outp)-v(s_outn)
+    let sum_cm_op = (v(s_sump)+v(s_sumn))/2
+    let sum_cm_error = sum_cm_op-v(s_sum_cm)
+    set swing_op = "$&swing_op"
+    set sum_cm_op = "$&sum_cm_op"
+    if abs(cmfb_error) > 1e-3 or abs(sum_cm_error) > 1e-3 or abs(swing_op-0.48) > 0.01*0.48
+      echo "ota2_ac: the operating point at the peak swing misses its servo levels"
+      set measured_swing = 0
+    end
+    alter VTP acmag = 1
+    alter VTN acmag = 1
+    alter VTN acphase = 180
+    ac lin 1 1 1
+    let gain_swing = db((v(s_amp_outp)-v(s_amp_outn))/(v(s_sumn)-v(s_sump)))
+    set gain_swing = "$&gain_swing"
+    alter VTP acmag = 0
+    alter VTN acmag = 0
+    alter VTN acphase = 0
+    alter VHOLD dc = 0
+    alter VSHIFT dc = 0
+  end
 end
 
-* Print the figures
-let pm = min($pm_2, $pm_1)
-let cm_pm = min($cm_pm_2, $cm_pm_1)
-echo "gain_db = $gain_2"
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cm_pm"
-echo "pm_integrate_deg = $pm_2"
-echo "pm_sample_deg = $pm_1"
-echo "cm_pm_integrate_deg = $cm_pm_2"
-echo "cm_pm_sample_deg = $cm_pm_1"
-echo "ugf_integrate_mhz = $ugf_2"
-echo "ugf_sample_mhz = $ugf_1"
-echo "cm_ugf_integrate_mhz = $cm_ugf_2"
-echo "cm_ugf_sample_mhz = $cm_ugf_1"
-echo "gain_sample_db = $gain_1"
-echo "cmc_op_v = $cmc_op_2"
-echo "cmc_op_sample_v = $cmc_op_1"
-echo "cmc_tran_v = $cmc_tran"
-echo "outcm_tran_v = $outcm_tran"
-echo "vbcm_v = $vbcm_tran"
-echo "ota_power_uw = $ota_power"
-echo "bias_power_uw = $bias_power"
+* Print the figures only when every measure worked
+if $measured
+  let pm = min($pm_2, $pm_1)
+  let cm_pm = min($cm_pm_2, $cm_pm_1)
+  echo "gain_db = $gain_2"
+  echo "pm_deg = $&pm"
+  echo "cm_pm_deg = $&cm_pm"
+  echo "pm_integrate_deg = $pm_2"
+  echo "pm_sample_deg = $pm_1"
+  echo "cm_pm_integrate_deg = $cm_pm_2"
+  echo "cm_pm_sample_deg = $cm_pm_1"
+  echo "ugf_integrate_mhz = $ugf_2"
+  echo "ugf_sample_mhz = $ugf_1"
+  echo "cm_ugf_integrate_mhz = $cm_ugf_2"
+  echo "cm_ugf_sample_mhz = $cm_ugf_1"
+  echo "gain_sample_db = $gain_1"
+  echo "cmc_op_v = $cmc_op_2"
+  echo "cmc_op_sample_v = $cmc_op_1"
+  echo "outcm_op_v = $outcm_op_2"
+  echo "vbcm_v = $vbcm"
+  echo "ota_power_uw = $ota_power"
+  echo "bias_power_uw = $bias_power"
+else
+  echo "ota2_ac: a measure failed, so the bench prints no loop figure"
+end
+if $measured_swing
+  echo "gain_swing_db = $gain_swing"
+  echo "swing_v = $swing_op"
+  echo "swing_sum_cm_v = $sum_cm_op"
+else
+  echo "ota2_ac: the peak-swing point failed, so the bench prints no gain_swing_db"
+end
+rusage elapsed
 .endc
 
 .end

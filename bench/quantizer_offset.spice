@@ -11,10 +11,10 @@
 
 .param vdd=1.2
 .param period=3.90625u
-.param lead=0.3u
-* Tighten reltol for the latches' edges: at 1e-3, 4 of 40 mismatch samples at ss_cold stopped with
-* "timestep too small" at a clock edge.
-.option method=gear reltol=1e-4
+.param lead=1.953125u
+* Run at the sign-off's reltol of 1e-3
+* Against 1e-4 the thresholds of two ss_cold samples agreed within the 1 mV search step, at half the
+* CPU. The clock generator with delay cells no longer stops the latches' edges at 1e-3.
 
 * Supplies ramped in 50 ns, as the modulator starts
 Vdda vdda 0 pwl(0 0 50n {vdd})
@@ -34,9 +34,10 @@ XLAD vrefp vrefn t1 t2 t3 t4 t5 t6 t7 0 ladder
 Ibias 0 ibias 5u
 XBIAS ibias vbias vbias vcmo vcmi vcml vbcm vbias 0 bias
 
-* Clock through 1 kOhm, p1 first, the first fall at lead
-* Edges of 2 ns stopped the ff_hot run with "timestep too small" at a fall of the clock.
-Vclk clksrc 0 pulse({vdd} 0 {lead} 5n 5n {period/2-5n} {period})
+* Clock through 1 kOhm with 1 ns edges, starting in p2 so that the first strobe already decides
+* On 5 ns edges ngspice stepped across the switching behind the pin and stopped with "timestep too
+* small" (doc/failure_clock_ramps.rst).
+Vclk clksrc 0 pulse(0 {vdd} {lead} 1n 1n {period/2-1n} {period})
 Rclk clksrc clk 1k
 XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db lat vddd 0 clockgen
 
@@ -129,17 +130,22 @@ Cthn7 thn7 0 5f
 
 .control
 let period = 3.90625e-6
-let lead = 0.3e-6
+let lead = period/2
+
+* Search each threshold over +-32 mV of ideal, halving all seven intervals once a clock
+* Six decisions leave 1 mV. The model's runs change these two lines for a shorter search.
+let range = 0.032
+let steps = 6
+
 let ideal = 0.1*(vector(7) - 3)
-let lo = ideal - 0.064
-let hi = ideal + 0.064
+let lo = ideal - range
+let hi = ideal + range
 let vin = (lo + hi)/2
 let above = vector(7)
 
-* Decide once at lead, then halve every interval at once, one clock a step, 1 mV after seven
-* Clock n decides when p1 falls at lead + n period; its input is set in the middle of p2 before.
-let steps = 7
-let tend = lead + steps*period + period/2
+* Set each pair of sources to its input
+* Decision n comes as p1 falls at lead + (n - 1/2) period. The stop in the middle of the p2 that
+* follows reads it and sets the input for the next p1.
 let k = 0
 while k < 7
   let j = k + 1
@@ -151,20 +157,25 @@ while k < 7
   alter $source dc = $&half
   let k = k + 1
 end
-let tpause = lead + period/4
-stop when time > $&tpause
-tran 2n $&tend 0 20n uic
+let tend = lead + steps*period
 let reached = 1
 let step = 1
 while step <= steps
-  delete all
-  let tpause = lead + step*period + period/4
+  let tpause = lead + (step - 0.25)*period
   stop when time > $&tpause
-  resume
+  if step = 1
+    tran 2n $&tend 0 100n uic
+  else
+    resume
+  end
+  delete all
   let last = length(time) - 1
   if time[last] < tpause
     let reached = 0
+    break
   end
+
+  * Halve each interval on its comparator's decision
   let k = 0
   while k < 7
     let j = k + 1
@@ -177,6 +188,8 @@ while step <= steps
     let k = k + 1
   end
   let vin = (lo + hi)/2
+
+  * Set the next inputs
   let k = 0
   while k < 7
     let j = k + 1
@@ -203,11 +216,13 @@ while k < 7
   let k = k + 1
 end
 
-* Report each error against the ideal 0.1 (j - 4) V, or nothing when a search hit its range end
+* Report each error against the ideal 0.1 (j - 4) V, or nothing when a search ended at its range
+let width = 2*range/2^steps
 let err = 1000*((lo + hi)/2 - ideal)
 let maxerr = vecmax(abs(err))
-if maxerr > 63
+if maxerr > 1000*(range - width)
   let valid = 0
+  echo quantizer_offset: a threshold lies beyond the search range
 end
 if valid > 0
   let k = 0

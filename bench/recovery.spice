@@ -22,21 +22,25 @@ VIN vinn_source 0 pwl(0 0.6 {t_over} 0.6 {t_over+2n} 0.35 {t_back} 0.35 {t_back+
 VRST rst_source 0 pwl(0 {vdd} {4.25*tclk} {vdd} {4.25*tclk+2n} 0)
 .include sdm_fixture.spice
 
-.save v(vdda) v(code) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+.save v(vdda) v(code) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.lat) v(xdut.p2)
++ v(xdut.thp0) v(xdut.thp1) v(xdut.thp2) v(xdut.thp3) v(xdut.thp4) v(xdut.thp5) v(xdut.thp6)
 + v(xdut.selp0) v(xdut.selp1) v(xdut.selp2) v(xdut.selp3) v(xdut.selp4) v(xdut.selp5) v(xdut.selp6)
 + v(xdut.seln0) v(xdut.seln1) v(xdut.seln2) v(xdut.seln3) v(xdut.seln4) v(xdut.seln5) v(xdut.seln6)
 + v(xdut.onpb0) v(xdut.onpb1) v(xdut.onpb2) v(xdut.onpb3) v(xdut.onpb4) v(xdut.onpb5) v(xdut.onpb6)
 
-* Limit the step to 20 ns
-* An OTA that slews in p2 leaves slew when its folding node falls back and the cascode booster
-* leaves its low rail, about 0.4 us into p2 in the runs that stopped. A step of 50 ns across that
-* exit fails, every retry of the PSP devices then starts from the failed iterate, and the run
-* stops with "timestep too small". Steps of up to 46 ns passed the same exit.
-.tran 20n {82*tclk} 0 20n uic
+.tran 20n {82*tclk} 0 {tclk/4} uic
 
 .control
+* Power up at reltol 1e-3, then run the loop at 3e-3
+* Three clocks cover the supply ramp and the settling of the bias and both common-mode loops, whose
+* long smooth ramps end in bends where a looser tolerance takes one step too many and stops. The
+* note on solver tolerance compares the loop at 3e-3 with runs at reltol 1e-4.
+stop when time > 11.7u
 run
-rusage time
+delete all
+option reltol=3e-3
+resume
+rusage all
 
 * Check the run clock by clock, from the first fall of p2d after reset
 let tclk = 4294967/1099511627776

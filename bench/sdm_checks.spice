@@ -1,8 +1,9 @@
 * Clock-by-clock checks of a modulator run
 
-* Needs tclk, first_clock and last_clock. Prints dout_errors, dout_clocks, dwa_order_errors,
-* dwa_rail_errors and points_per_clock, or none of them when a measure fails, and leaves
-* checks_ok at 1 or 0 for the figures of the deck that includes it.
+* Needs tclk, first_clock and last_clock, and v(xdut.lat), v(xdut.p2) and v(xdut.thp0..6) saved.
+* Prints dout_errors, dout_clocks, dwa_order_errors, dwa_rail_errors, latch_flips, clocks_run and
+* points_per_clock, or none of them when a measure fails, and leaves checks_ok at 1 or 0 for the
+* figures of the deck that includes it.
 let checks_ok = 1
 let missing = -1e30
 
@@ -108,13 +109,34 @@ if (checks_ok eq 1) and (driven eq 0)
   let checks_ok = 0
 end
 
+* Count set-reset output changes outside the decision window, from lat rising to p2 rising
+* A change counts only when the window is open at both accepted points around it, so a long step
+* that jumps a comparator's state across the opening of the window is counted too. The first clock
+* is left out, because the latches take their first state as the supplies ramp up.
+let last = length(time) - 1
+let before = length(time) - 2
+let window_open = (v(xdut.lat) gt half) and (v(xdut.p2) lt half)
+let inside = window_open[1,$&last] and window_open[0,$&before]
+let counted = time[1,$&last] gt tclk
+let latch_flips = 0
+let i = 0
+while i lt 7
+  let state = v(xdut.thp$&i) gt half
+  let change = state[1,$&last] ne state[0,$&before]
+  let latch_flips = latch_flips + mean(change and counted and not inside)*length(change)
+  let i = i + 1
+end
+
 * Print the figures only when every measure worked
+let clocks_run = t_end/tclk
 let points_per_clock = length(time)/(t_end/tclk)
 if checks_ok eq 1
   echo "dout_errors = $&dout_errors"
   echo "dout_clocks = $&dout_clocks"
   echo "dwa_order_errors = $&dwa_order_errors"
   echo "dwa_rail_errors = $&dwa_rail_errors"
+  echo "latch_flips = $&latch_flips"
+  echo "clocks_run = $&clocks_run"
   echo "points_per_clock = $&points_per_clock"
 else
   echo "sdm_checks: a measure failed, so the checks print no figure"

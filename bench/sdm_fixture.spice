@@ -26,23 +26,6 @@ VEN dwa_en_source 0 {vdd}
 RCLK clk_source clk 1k
 REN dwa_en_source dwa_en 1k
 
-* Step guard
-* These sources drive nothing. Their corners put a breakpoint every 0.2 ns from 1.0 to 4.8 ns after
-* each fall of the clock, where the clock generator snaps after a slow ramp and the seven latches
-* regenerate, so that ngspice never tries one long step across the snap. Such a step fails, the
-* PSP devices are then evaluated from the failed iterate on every retry, and the run stops with
-* "timestep too small".
-VGUARD1 guard1 0 pulse(0 1 {tclk/2+1.0n} 0.2n 0.2n 0.2n {tclk})
-VGUARD2 guard2 0 pulse(0 1 {tclk/2+1.8n} 0.2n 0.2n 0.2n {tclk})
-VGUARD3 guard3 0 pulse(0 1 {tclk/2+2.6n} 0.2n 0.2n 0.2n {tclk})
-VGUARD4 guard4 0 pulse(0 1 {tclk/2+3.4n} 0.2n 0.2n 0.2n {tclk})
-VGUARD5 guard5 0 pulse(0 1 {tclk/2+4.2n} 0.2n 0.2n 0.2n {tclk})
-RGUARD1 guard1 0 1k
-RGUARD2 guard2 0 1k
-RGUARD3 guard3 0 1k
-RGUARD4 guard4 0 1k
-RGUARD5 guard5 0 1k
-
 XDUT vinp vinn vrefp vrefn ibias clk rst dwa_en dout0 dout1 dout2 vdda vddd 0 sdm
 
 * output loads

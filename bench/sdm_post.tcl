@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Modulator run log and size
 
-# Read one run folder: the deck's own folder from signoff, or the first argument
+# Read one run folder: the deck's own folder from signoff, or the first argument, with the run's
+# deck and log named by the second argument (default run.sp and run.log)
+set run_name [expr {[llength $argv] > 1 ? [lindex $argv 1] : "run"}]
 if {[llength $argv] > 0} {
     set folder [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -21,7 +23,7 @@ proc read_file {path} {
 
 # Fail the run when the logic library did not load, because ngspice then runs on with the
 # logic's outputs stuck low and the deck's figures would describe a modulator with no DAC.
-set log_path [file join $folder run.log]
+set log_path [file join $folder $run_name.log]
 if {![file exists $log_path]} {
     puts stderr "sdm_post: $log_path is missing"
     exit 1
@@ -29,7 +31,7 @@ if {![file exists $log_path]} {
 set log [read_file $log_path]
 foreach message {"d_cosim failed to load" "Cannot open shared library" "no entry function in"} {
     if {[string first $message $log] >= 0} {
-        puts stderr "sdm_post: the logic did not load (\"$message\" in run.log)"
+        puts stderr "sdm_post: the logic did not load (\"$message\" in $run_name.log)"
         exit 1
     }
 }
@@ -37,8 +39,30 @@ foreach message {"d_cosim failed to load" "Cannot open shared library" "no entry
 # Count the co-simulation desyncs, in which inputs to the logic can be lost
 set desyncs [regexp -all {XSPICE time is behind vtime} $log]
 
+# Take the cost of the run from ngspice's accounting
+# The deck prints clocks_run, and rusage prints the iterations and the analysis's CPU time, each
+# a running total, so the last one counts.
+set cost {}
+foreach {name pattern} {
+    clocks {clocks_run\s*=\s*(\S+)}
+    iterations {Transient iterations\s*=\s*(\S+)}
+    seconds {Total analysis time \(seconds\)\s*=\s*(\S+)}
+} {
+    set matches [regexp -all -inline -line $pattern $log]
+    set value [lindex $matches end]
+    if {[llength $matches] == 0 || ![string is double -strict $value]} {
+        puts stderr "sdm_post: $run_name.log holds no [string map {clocks clocks_run iterations {Transient iterations} seconds {Total analysis time}} $name]"
+        exit 1
+    }
+    dict set cost $name $value
+}
+if {[dict get $cost clocks] <= 0} {
+    puts stderr "sdm_post: the run covers no clock"
+    exit 1
+}
+
 # Count MOS as simulated, walking the hierarchy from the deck's top level
-set deck_path [file join $folder run.sp]
+set deck_path [file join $folder $run_name.sp]
 if {![file exists $deck_path]} {
     puts stderr "sdm_post: $deck_path is missing"
     exit 1
@@ -134,3 +158,5 @@ if {$mos == 0} {
 
 puts "cosim_desyncs = $desyncs"
 puts "mos_count = $mos"
+puts "iterations_per_clock = [expr {[dict get $cost iterations] / [dict get $cost clocks]}]"
+puts "cpu_seconds = [dict get $cost seconds]"

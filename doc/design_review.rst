@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading it and recomputin
 an ideal model of its loop. No circuit was simulated in the review. A second reading of the plan
 added cases C1 and C2. The first landed circuit was then reviewed from its netlists, benches,
 logs and waveforms, which added rows L1 to L12 and changed the comparator, the DAC switch drivers,
-the clock generator and the simulation budget. The table gives each fault, its fix and the test or
-run that covers it. The status column says what the latest runs show; ``signoff/pending`` holds
+the clock generator and the simulation budget. A review of the released specification, its sign-off
+run and a trial of the clock generator with delay cells added rows L13 to L28. The table gives each
+fault, its fix and the test or run that covers it. The status column says what the latest runs show; ``signoff/pending`` holds
 every row that is still open.
 
 .. list-table::
@@ -194,3 +195,116 @@ every row that is still open.
      - Delay stages of one inverter into a cap_cmim; rows on the gap and the p1-to-p1d lag.
      - ``clock_nonoverlap``, ``clock_lag`` at every corner; ``make crossings``
      - done; gap 1.64 ns and lag 0.31 ns worst (ff_hot)
+   * - L13
+     - The clock generator's delays were inverters into 0.29 pF and 0.12 pF. Without the step
+       guard one long step across the snap after each ramp flipped set-reset outputs while
+       ``lat`` was low, and the run stopped at clock 8.
+     - high
+     - Delay cells, four a side for the gap and one for the lag. Each phase turns off at once
+       and on after the chain, so the edges wait on no delay cell. No step guard in any bench.
+     - ``points_per_clock``, ``latch_flips`` in every modulator run; ``clock_nonoverlap``,
+       ``clock_lag``, ``clock_internal_edge``, ``comparator_decision`` at every corner
+     - STATUS_L13
+   * - L14
+     - One ``dc_tracking`` run took 1780 s in a loaded sign-off run and six were cut at
+       30 minutes.
+     - high
+     - Budgets as counts of every modulator run: points and Newton iterations a clock, with the
+       run's CPU printed beside them.
+     - ``points_per_clock``, ``iterations_per_clock``, ``cpu_seconds``; ``.ci/run`` prints its
+       wall and CPU time
+     - STATUS_L14
+   * - L15
+     - Nothing showed which solver tolerance is accurate enough.
+     - medium
+     - A tolerance looser than 1e-3 only with a comparison against reltol 1e-4 at tt and
+       ss_cold.
+     - ``doc/failure_solver_tolerance.rst``; ``latch_flips``
+     - STATUS_L15
+   * - L16
+     - The layout's general router made the two halves of ``integ1`` unlike (24.3 fF from sumn
+       to outp against 0.5 fF on the other side).
+     - medium
+     - Placement and routes written net by net, P half the mirror of the N half, shields.
+     - coupling figures of the layout build; half-gain row
+     - open, part of the layout rewrite (``signoff/pending``)
+   * - L17
+     - The input pair has no dummies and one finger 1.44 um from the well edge.
+     - medium
+     - Dummy fingers and 3 um to the well edge; junction areas that follow the drawing.
+     - LVS; OTA rows extracted
+     - open, part of the layout rewrite
+   * - L18
+     - DAC element 6 has less wiring than elements 1 to 5, -0.087%.
+     - low
+     - The same stub on every end unit.
+     - the model's extracted unit spread
+     - open, part of the layout rewrite
+   * - L19
+     - The modulator benches never simulate the assembly wiring of ``integ1``.
+     - low
+     - As revised by L24.
+     - ``int1_settle`` in both configurations
+     - open, part of the layout rewrite
+   * - L20
+     - The model is compared with the transistors on mean code alone, which does not depend on
+       g1 or g2.
+     - medium
+     - Parameters by name from block runs, flicker noise in the estimate, a sine comparison.
+     - parameter reader tests; the sine comparison
+     - open, part of the model's dynamics
+   * - L21
+     - No bench saw the OTA gain at the integrators' peak swing or at OTA2's real input common
+       mode.
+     - medium
+     - Both OTA benches also find the gain at the peak differential output and the real input
+       common mode.
+     - ``ota1_gain_swing``, ``ota2_gain_swing`` at ss_cold and ff_hot
+     - STATUS_L21
+   * - L22
+     - The quantizer benches never put all seven comparators on one source.
+     - low
+     - A shared-source run against the separate-source run; a second layout fault.
+     - threshold shift row; second layout fault
+     - open, part of the model's dynamics
+   * - L23
+     - The cost arithmetic was wrong by a factor of two, and the model's parameter sets took
+       3.3 to 4.3 minutes each.
+     - high
+     - Budgets from measured counts; each parameter set and block bench at most 60 CPU-seconds;
+       a cost table from the sign-off run.
+     - the README's cost table (``doc/cost.tcl``)
+     - STATUS_L23
+   * - L24
+     - Flat parents as leaves would move the OTA rows to the schematic.
+     - high
+     - ``ota``, ``cmfb``, ``sc1`` and ``sc2`` stay the leaves; each flat parent has its own
+       configuration.
+     - OTA rows extracted; settling in the parents' configurations
+     - open for ``sc2`` and ``integ2``, part of the layout rewrite
+   * - L25
+     - A half-gain row from the differential step cannot fail.
+     - medium
+     - Drive one half's units at a time.
+     - half-gain row on both extracted integrators
+     - open, part of the layout rewrite
+   * - L26
+     - A 2048-clock sine record cannot compare SNDR within 3 dB.
+     - medium
+     - The model's spread over about 100 perturbations, and octave bands above 5 kHz.
+     - the recorded sine comparison
+     - open, part of the model's dynamics
+   * - L27
+     - Three delay cells leave about 0.94 ns of gap at ff, 1.32 V, -40 C.
+     - low
+     - Four cells a side; the crossings add that condition with fast passives.
+     - ``clockgen`` at ``ff_cold_bcs`` in ``make crossings``; ``clock_nonoverlap``
+     - STATUS_L27
+   * - L28
+     - ``model_agreement`` repeated a transistor record of its own at every input and corner,
+       the largest share of the sign-off run.
+     - high
+     - The DC-tracking bench runs the block parameters and the model on its own record and
+       prints ``model_diff_lsb``.
+     - ``model_agreement`` from ``dc_tracking`` at every corner and input
+     - STATUS_L28

@@ -444,6 +444,9 @@ foreach b $banks {
     lappend pmos [mos XM2 sg13_lv_pmos 0.5 0.5 1 $out_node ${sample}b vcmo]
     lappend pmos [mos XM4 sg13_lv_pmos 0.5 0.5 1 $out_node ${share}b $output]
 }
+lappend nmos [mos XM7 sg13_lv_nmos 2 1 1 outp rst vcmo]
+lappend nmos [mos XM8 sg13_lv_nmos 2 1 1 outn rst vcmo]
+lappend nmos [mos XM9 sg13_lv_nmos 0.5 0.5 1 cmc rst vbcm]
 row nmos $nmos
 row pmos $pmos
 
@@ -461,7 +464,7 @@ foreach c $caps {
     from_above $top [expr {$cx + [u $w] / 4}]
     set x [expr {$cx + $plate + [u 3]}]
 }
-set cmfb_ports {outp outn cmc vcmo vbcm p1 p1b p2 p2b vdda vss}
+set cmfb_ports {outp outn cmc vcmo vbcm p1 p1b p2 p2b rst vdda vss}
 set dx [block_rows [u 1] 0 $cmfb_ports]
 set floor $block_top
 set lowest 0
@@ -641,7 +644,7 @@ load integ1
 set origin(ota) [list [u 60] 0]
 # Keep the common-mode loop clear of the amplifier's widest row
 set origin(cmfb) [list [expr {max([u 144], [lindex $origin(ota) 0] + $ota_right + [u 4])}] [expr {[lindex $port_at(ota,vdda) 1] - [lindex $port_at(cmfb,vdda) 1]}]]
-set shared {sump sumn outp outn cmc p1 p2 vdda vss}
+set shared {sump sumn outp outn cmc p1 p2 rst vdda vss}
 set channel [expr {[lindex $port_at(ota,vdda) 1] + [u 1]}]
 set origin(sc1) [list 0 [expr {$channel + [llength $shared] * $pitch + [u 1]}]]
 foreach cell {ota cmfb sc1} {
@@ -664,6 +667,7 @@ set joins {
     cmc {{ota cmc} {cmfb cmc}}
     p1 {{sc1 p1} {cmfb p1}}
     p2 {{sc1 p2} {cmfb p2}}
+    rst {{sc1 rst} {cmfb rst}}
     vdda {{sc1 vdda} {ota vdda} {cmfb vdda}}
     vss {{sc1 vss} {ota vss} {cmfb vss}}
 }

@@ -5,6 +5,7 @@ namespace eval blocks {
     variable leaves {ota cmfb sc1 sc2 dac_driver comparator ladder clockgen bias}
     variable units 7
     variable boltzmann 1.380649e-23
+    variable cpu [dict create]
 }
 
 proc blocks::fail {message} {
@@ -21,13 +22,22 @@ proc blocks::environment {name} {
 
 # Turn a bench deck into one that takes signoff's models and cells
 # Leaf cells come from the netlist, parents from spice/, and the corner's supply is set last,
-# because the last .param wins.
-proc blocks::deck {bench name {parameters {}}} {
+# because the last .param wins. Each pair of edits replaces one whole line, and a line that is
+# not found fails the run, so that a changed bench never runs unedited.
+proc blocks::deck {bench name {parameters {}} {edits {}}} {
     variable root
     variable leaves
     set handle [open [file join $root bench $bench]]
     set lines [split [read $handle] "\n"]
     close $handle
+
+    foreach {from to} $edits {
+        set index [lsearch -exact $lines $from]
+        if {$index < 0} {
+            fail "$bench has no line \"$from\""
+        }
+        lset lines $index $to
+    }
 
     set output [list [lindex $lines 0] ".include [environment SIGNOFF_HEADER]" ".include [environment SIGNOFF_NETLIST]"]
     foreach line [lrange $lines 1 end] {
@@ -99,14 +109,34 @@ proc blocks::spice_init {} {
     close $handle
 }
 
+# CPU seconds of every finished child process of this one, from the kernel's own count
+proc blocks::child_cpu {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+            set ticks 100
+        }
+    }
+    set handle [open /proc/[pid]/stat]
+    set text [read $handle]
+    close $handle
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+}
+
 # Run one deck and return the figures it prints
 proc blocks::run {deck required} {
+    variable cpu
     set directory [environment SIGNOFF_DIR]
     set log [file rootname $deck].log
     puts "model: running [file tail $deck]"
     set here [pwd]
     cd $directory
+    set start [child_cpu]
     set status [catch {exec env SPICE_USERINIT_DIR=$directory ngspice -b $deck > $log 2>@1} message]
+    set seconds [expr {[child_cpu] - $start}]
+    dict set cpu [file rootname [file tail $deck]] $seconds
+    puts [format "model: %s took %.1f CPU-seconds" [file tail $deck] $seconds]
     cd $here
     set handle [open $log]
     set text [read $handle]
@@ -266,6 +296,16 @@ proc blocks::noise {} {
     return [dict create thermal_uv $thermal]
 }
 
+# Thresholds of the seven comparators without mismatch, from the offset bench with a shorter search
+# Without mismatch they lie within 3 mV of ideal, so the search spans +-8 mV, and three decisions
+# leave 2 mV, so each threshold is known to 1 mV. That is 1% of the 100 mV between thresholds, and
+# the loop shapes it as it shapes quantization noise. A threshold beyond the range leaves the bench
+# without figures, and the run fails.
+proc blocks::thresholds {} {
+    set edits {{let range = 0.032} {let range = 0.008} {let steps = 6} {let steps = 3}}
+    return [run [deck quantizer_offset.spice thresholds {} $edits] {err1_mv err2_mv err3_mv err4_mv err5_mv err6_mv err7_mv}]
+}
+
 # Reference span at the pins: the ladder's current through 10 ohm a pin
 proc blocks::reference {} {
     set directory [environment SIGNOFF_DIR]
@@ -296,6 +336,8 @@ echo \"vrefn_pin = \$&vrefn_pin\"
 proc blocks::parameters {path {with_noise 1}} {
     variable units
     variable boltzmann
+    variable cpu
+    set cpu [dict create]
     spice_init
     read_area_density
 
@@ -303,7 +345,7 @@ proc blocks::parameters {path {with_noise 1}} {
     set ota1 [run [deck ota1_ac.spice ota1_gain] {gain_db}]
     set ota2 [run [deck ota2_ac.spice ota2_gain] {gain_db}]
     set settle [run [deck int1_settle.spice int1_settle] {settle_error}]
-    set quantizer [run [deck quantizer_offset.spice thresholds] {err1_mv err2_mv err3_mv err4_mv err5_mv err6_mv err7_mv}]
+    set quantizer [thresholds]
     set reference [reference]
 
     # Read both networks, and draw each unit's mismatch with a fixed seed
@@ -364,7 +406,18 @@ proc blocks::parameters {path {with_noise 1}} {
     }
     close $handle
     puts "model: wrote [file tail $path]"
+    puts [format "model: parameter set took %.1f CPU-seconds" [parameters_cpu]]
     return $values
+}
+
+# CPU seconds of the block runs of the last parameter set
+proc blocks::parameters_cpu {} {
+    variable cpu
+    set total 0.0
+    dict for {name seconds} $cpu {
+        set total [expr {$total + $seconds}]
+    }
+    return $total
 }
 
 # Compile the model with the logic it shares with the circuit
@@ -388,4 +441,31 @@ proc blocks::model {program parameters record arguments} {
         fail "loop model did not finish: $message"
     }
     return $record
+}
+
+# Mean code of a model record, which must hold exactly the expected number of codes
+proc blocks::mean_code {record expected} {
+    set handle [open $record]
+    set text [read $handle]
+    close $handle
+    set total 0
+    set count 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\d+)\s} $line -> code]} {
+            incr total $code
+            incr count
+        }
+    }
+    if {$count != $expected} {
+        fail "model record [file tail $record] holds $count codes, expected $expected"
+    }
+    return [expr {double($total) / $count}]
+}
+
+# Mean code of the model at one DC input over the clocks that the DC-tracking bench averages
+# Four reset clocks and 16 settling clocks come first, then the 96 codes of clocks 20 to 115.
+proc blocks::dc_mean_code {program parameters vin} {
+    set record [file join [environment SIGNOFF_DIR] model_dc.txt]
+    model $program $parameters $record [list +dc=$vin +reset=4 +settle=16 +samples=96 +seed=1 +dwa=1]
+    return [mean_code $record 96]
 }

@@ -6,6 +6,7 @@ source [file join [file dirname [info script]] blocks.tcl]
 set directory [blocks::environment SIGNOFF_DIR]
 set parameters [file join $directory parameters.txt]
 blocks::parameters $parameters
+set parameters_cpu [blocks::parameters_cpu]
 set program [blocks::compile]
 
 # Record a -6 dBFS, 500 Hz sine with DWA on and off, on three noise seeds
@@ -34,3 +35,4 @@ if {[catch {exec python3 $measure dwa-gain --dwa {*}$with_dwa --fixed {*}$fixed 
 }
 puts $sndr
 puts $gain
+puts [format "parameters_cpu_s = %.1f" $parameters_cpu]

@@ -1,6 +1,6 @@
 * Switched-capacitor common-mode feedback
 
-.subckt cmfb outp outn cmc vcmo vbcm p1 p1b p2 p2b vdda vss
+.subckt cmfb outp outn cmc vcmo vbcm p1 p1b p2 p2b rst vdda vss
 
 * Sense the output common mode, top plates on cmc
 XCCP cmc outp cap_cmim w=8u l=8u ; 97 fF, and with a shared bank each output sees 0.3 pF
@@ -38,5 +38,12 @@ XMBN4 bn_out p1b outn vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=
 XMBN5 bn_cmc p2 vbcm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMAP5
 XMBN6 bn_cmc p1 cmc vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMAP6
 
+* Hold cmc at vbcm and both outputs at VCMO in reset
+* At power-up cmc starts at 0 V with the sinks off, so both outputs ran to VDDA in the first clock
+* and the solver failed as they reached the rail. Held, the outputs follow VCMO as the supply
+* settles and the loop starts near its working point when reset falls.
+XMRC cmc rst vbcm vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XMAP5, off in normal use
+XMRP outp rst vcmo vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long channel for the low threshold at mid-rail, off in normal use
+XMRN outn rst vcmo vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMRP
 
 .ends cmfb

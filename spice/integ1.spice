@@ -13,6 +13,6 @@ XSC vinp vinn vrefp vrefn vcmi sump sumn outp outn
 
 * Amplifier and its common-mode loop
 XOTA sumn sump outp outn cmc ibias vdda vss ota
-XCMFB outp outn cmc vcmo vbcm p1 p1b p2 p2b vdda vss cmfb
+XCMFB outp outn cmc vcmo vbcm p1 p1b p2 p2b rst vdda vss cmfb
 
 .ends integ1

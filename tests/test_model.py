@@ -1,6 +1,8 @@
 """Loop model tests"""
 
+import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -98,3 +100,48 @@ def test_missing_parameter(model, tmp_path):
     result = subprocess.run(["vvp", "-n", str(program), f"+parameters={short}",
                              f"+record={tmp_path / 'none.txt'}"], capture_output=True, text=True)
     assert result.returncode != 0 or "loop_model: wrote" not in result.stdout
+
+
+def tcl(script, folder, **environment):
+    """Run a Tcl script that sources model/blocks.tcl, in a folder standing in for a run folder."""
+    if not shutil.which("tclsh"):
+        pytest.fail("tclsh is not installed")
+    source = f"source {{{ROOT / 'model' / 'blocks.tcl'}}}\n{script}\n"
+    settings = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+                "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "1.2", **environment}
+    done = subprocess.run(["tclsh"], input=source, capture_output=True, text=True, timeout=120,
+                          env={**os.environ, **settings})
+    print(done.stdout + done.stderr)
+    return done
+
+
+# The DC-tracking bench's own call: 4 reset, 16 settling and 96 averaged clocks
+@pytest.mark.parametrize("vin", [-0.25, 0.25])
+def test_dc_mean_code_from_tcl(model, tmp_path, vin):
+    program, _ = model
+    done = tcl(f"puts \"mean = [blocks::dc_mean_code {{{program}}} {{{CASES / 'spread.txt'}}} {vin}]\"", tmp_path)
+    assert done.returncode == 0
+    mean = float(re.search(r"(?m)^mean = (\S+)$", done.stdout).group(1))
+    codes = np.loadtxt(tmp_path / "model_dc.txt", comments="#", skiprows=8)[:, 0]
+    assert len(codes) == 96 and mean == pytest.approx(np.mean(codes))
+    assert abs(mean - 3.5 - vin * 7 / 0.8) < 0.03
+
+
+# A record with a clock too few fails the mean code
+def test_short_record_fails(model, tmp_path):
+    program, folder = model
+    path = run(program, folder, "dc_short", "+dc=0", "+samples=95")
+    done = tcl(f"blocks::mean_code {{{path}}} 96", tmp_path)
+    assert done.returncode != 0 and "holds 95 codes, expected 96" in done.stderr
+
+
+# The model's threshold run shortens the offset bench's search, and a missing line stops it
+def test_threshold_deck_edits(tmp_path):
+    done = tcl("puts [blocks::deck quantizer_offset.spice thresholds {} "
+               "{{let range = 0.032} {let range = 0.008} {let steps = 6} {let steps = 3}}]", tmp_path)
+    assert done.returncode == 0
+    deck = (tmp_path / "thresholds.spice").read_text().splitlines()
+    assert "let range = 0.008" in deck and "let steps = 3" in deck
+    assert "let range = 0.032" not in deck and "let steps = 6" not in deck
+    done = tcl("blocks::deck quantizer_offset.spice thresholds {} {{let steps = 7} {let steps = 3}}", tmp_path)
+    assert done.returncode != 0 and "has no line" in done.stderr

@@ -33,7 +33,7 @@ def folder_with(tmp_path, log):
 def test_clean_log_counts_no_desync_and_every_mos(tmp_path):
     code, figures, output = run(folder_with(tmp_path, "clean.log"))
     assert code == 0, output
-    assert figures == {"cosim_desyncs": 0, "mos_count": 12}
+    assert figures == {"cosim_desyncs": 0, "mos_count": 12, "iterations_per_clock": 600, "cpu_seconds": 412.5}
 
 
 def test_desyncs_are_counted(tmp_path):
@@ -58,6 +58,25 @@ def test_missing_log_fails(tmp_path):
 def test_netlist_without_mos_fails(tmp_path):
     folder = folder_with(tmp_path, "clean.log")
     (folder / "run.sp").write_text("* no devices\nR1 a 0 1k\n.end\n")
+    code, figures, _ = run(folder)
+    assert code != 0
+    assert figures == {}
+
+
+def test_log_without_accounting_fails(tmp_path):
+    folder = folder_with(tmp_path, "clean.log")
+    log = (folder / "run.log").read_text()
+    (folder / "run.log").write_text(log.replace("Transient iterations = 69750\n", ""))
+    code, figures, output = run(folder)
+    assert code != 0
+    assert figures == {}
+    assert "Transient iterations" in output
+
+
+def test_run_that_printed_no_clock_count_fails(tmp_path):
+    folder = folder_with(tmp_path, "clean.log")
+    log = (folder / "run.log").read_text()
+    (folder / "run.log").write_text(log.replace("clocks_run = 116.25\n", ""))
     code, figures, _ = run(folder)
     assert code != 0
     assert figures == {}
