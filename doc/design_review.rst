@@ -35,7 +35,8 @@ every row that is still open.
      - Each unit is gated with p2d in ``dac_driver``, so the clock needs only a few gate delays of
        non-overlap, made by inverters into cap_cmim.
      - ``clockgen`` (``nonoverlap_ns``) at every corner; CPU time of one ``dc_tracking`` run
-     - gap met (1.64 ns worst, ff_hot); one run costs about 13 CPU-minutes at tt, see the README
+     - replaced by L13: delay cells, whose cost in time points the fast turn-off of each phase
+       more than recovers
    * - R3
      - An 8 mV comparator offset sigma gives a 5% chance of one threshold beyond 30 mV in
        280 draws.
@@ -80,8 +81,10 @@ every row that is still open.
      - high
      - The CMFB is its own cell driving the OTA's ``cmc`` port. AC and noise benches bias ``cmc``
        through a large resistor at the value the transient settles to.
-     - ``ota1_ac``, ``ota2_ac`` print both values
-     - done; cmc 0.2816 V in .op and in the transient at tt
+     - ``ota1_ac``, ``ota2_ac`` print ``cmc_op_v`` and ``outcm_op_v``
+     - done; ``cmc`` is set from the settled CMFB's own relation, and the output common mode
+       agreed with the old clocked run within 0.6 mV at tt, ss_cold and ss_hot and 1.65 mV at
+       ff_hot (``doc/failure_ota_bench_cost.rst``)
    * - R9
      - Reset as a switch across each Ci turns each OTA into a follower at 0.6 V input, which
        starves the PMOS pair at ss_cold.
@@ -179,8 +182,7 @@ every row that is still open.
      - medium
      - At most 700 MOS and 150 time points a clock.
      - ``mos_count``, ``points_per_clock``; CI wall time in the README
-     - 303 to 339 points a clock with the step guard, over the 150 budget (open, three recorded
-       attempts)
+     - replaced by L13, L14 and L23
    * - L11
      - A DOUT check from the start fails on a correct circuit, because RST holds DOUT at 0 while
        the DAC switches.
@@ -194,7 +196,7 @@ every row that is still open.
      - low
      - Delay stages of one inverter into a cap_cmim; rows on the gap and the p1-to-p1d lag.
      - ``clock_nonoverlap``, ``clock_lag`` at every corner; ``make crossings``
-     - done; gap 1.64 ns and lag 0.31 ns worst (ff_hot)
+     - replaced by L13 and L27
    * - L13
      - The clock generator's delays were inverters into 0.29 pF and 0.12 pF. Without the step
        guard one long step across the snap after each ramp flipped set-reset outputs while
@@ -204,7 +206,7 @@ every row that is still open.
        and on after the chain, so the edges wait on no delay cell. No step guard in any bench.
      - ``points_per_clock``, ``latch_flips`` in every modulator run; ``clock_nonoverlap``,
        ``clock_lag``, ``clock_internal_edge``, ``comparator_decision`` at every corner
-     - STATUS_L13
+     - open; no guard anywhere and no flip in 10 of the 11 DC runs that finished, but 8 flips at ss_cold and -0.25 V and one stop at tt with the loop at reltol 3e-3
    * - L14
      - One ``dc_tracking`` run took 1780 s in a loaded sign-off run and six were cut at
        30 minutes.
@@ -213,14 +215,14 @@ every row that is still open.
        run's CPU printed beside them.
      - ``points_per_clock``, ``iterations_per_clock``, ``cpu_seconds``; ``.ci/run`` prints its
        wall and CPU time
-     - STATUS_L14
+     - open; every run prints its counts and CPU; 960 iterations a clock at ss_cold and 902 at ff_hot
    * - L15
      - Nothing showed which solver tolerance is accurate enough.
      - medium
      - A tolerance looser than 1e-3 only with a comparison against reltol 1e-4 at tt and
        ss_cold.
      - ``doc/failure_solver_tolerance.rst``; ``latch_flips``
-     - STATUS_L15
+     - open; mean codes agree exactly at tt and ss_cold, the 1 mV state limit is missed at ss_cold
    * - L16
      - The layout's general router made the two halves of ``integ1`` unlike (24.3 fF from sumn
        to outp against 0.5 fF on the other side).
@@ -260,7 +262,7 @@ every row that is still open.
      - Both OTA benches also find the gain at the peak differential output and the real input
        common mode.
      - ``ota1_gain_swing``, ``ota2_gain_swing`` at ss_cold and ff_hot
-     - STATUS_L21
+     - met; 65.1 dB worst (OTA2, ss_hot); the rows judge every corner
    * - L22
      - The quantizer benches never put all seven comparators on one source.
      - low
@@ -274,7 +276,7 @@ every row that is still open.
      - Budgets from measured counts; each parameter set and block bench at most 60 CPU-seconds;
        a cost table from the sign-off run.
      - the README's cost table (``doc/cost.tcl``)
-     - STATUS_L23
+     - open; every block bench within 60 CPU-seconds except the comparator benches near it, the model's parameter set 86 to 142 s
    * - L24
      - Flat parents as leaves would move the OTA rows to the schematic.
      - high
@@ -299,7 +301,7 @@ every row that is still open.
      - low
      - Four cells a side; the crossings add that condition with fast passives.
      - ``clockgen`` at ``ff_cold_bcs`` in ``make crossings``; ``clock_nonoverlap``
-     - STATUS_L27
+     - done; 1.218 ns of gap at ff, 1.32 V, -40 C with fast passives
    * - L28
      - ``model_agreement`` repeated a transistor record of its own at every input and corner,
        the largest share of the sign-off run.
@@ -307,4 +309,4 @@ every row that is still open.
      - The DC-tracking bench runs the block parameters and the model on its own record and
        prints ``model_diff_lsb``.
      - ``model_agreement`` from ``dc_tracking`` at every corner and input
-     - STATUS_L28
+     - done; within 0.0104 LSB in the 11 DC runs that finished

@@ -27,18 +27,18 @@ The fix
 
 The gap and the lag are now made of the kit's delay cells (``sg13g2_dlygate4sd3_1``), four a side
 for the gap and one a side for the lag. Each cell is four inverters, the inner two with L =
-0.5 um, so every node in it switches in well under 1 ns and no gate input ramps slowly. The
-delayed phases are taken from the early phase through the lag cell, and ``lat`` is one NAND3 of
-p1b, p2b and clkb and an inv_4, so the strobe keeps its function (high only from the fall of p1
-to the rise of p2). The generator has 124 MOS.
+0.5 um, so every node in it switches in well under 1 ns and no gate input ramps slowly. Each early
+phase is driven from a NAND of its start gate and the end of its chain, so a phase turns off as
+soon as the clock edge reaches it and only its turn-on waits on the chain. The delayed phases
+follow p1b and p2b through the lag cell, and ``lat`` is one NAND3 of p1b, p2b and clkb and an
+inv_4, so the strobe keeps its function (high only from the fall of p1 to the rise of p2).
 
 The clockgen bench prints ``internal_edge_ns``, the slowest 10-90 percent edge over every net
 between cells and the inner nodes of the delay cells and buffers. The figures below are from the
-schematic (clockgen, with the drawn ota, cmfb and sc1 extracted in the load), one run a corner
-in ``build/signoff/clock_work.sim.clockgen.CORNER``. The decision margin is the comparator
-bench's ``decision_margin_ns`` with this generator
-(``build/signoff/clock_work.sim.comparator_decision*``). The last three rows are the crossings of
-``bench/crossings.toml``.
+schematic (clockgen, with the drawn ota, cmfb and sc1 extracted in the load), one ``signoff sim``
+run a corner. The decision margin is the comparator bench's ``decision_margin_ns`` with this
+generator, in the deck at reltol 1e-4 before that bench moved to 1e-3. ``ff_cold_bcs`` is the
+crossing at ff, 1.32 V, -40 C with fast passives of ``bench/crossings.toml``.
 
 .. list-table:: Clock generator with delay cells
    :header-rows: 1
@@ -51,68 +51,56 @@ bench's ``decision_margin_ns`` with this generator
      - Power (uW)
      - Decision margin (ns)
    * - tt
-     - 1.678
-     - 0.590
-     - 0.462
-     - 0.273
-     - 0.99
-     - 1.51
+     - 1.800
+     - 0.622
+     - 0.457
+     - 0.271
+     - 1.01
+     - not run
    * - ss_cold
-     - 2.223
-     - 0.818
-     - 0.714
-     - 0.342
-     - 0.77
-     - 1.77
+     - 2.379
+     - 0.847
+     - 0.708
+     - 0.341
+     - 0.78
+     - 1.82
    * - ss_hot
-     - 2.579
-     - 0.904
-     - 0.765
-     - 0.384
-     - 0.79
-     - 2.24
+     - 2.742
+     - 0.943
+     - 0.759
+     - 0.380
+     - 0.81
+     - not run
    * - ff_hot
-     - 1.399
-     - 0.491
-     - 0.311
-     - 0.292
-     - 1.89
-     - 1.36
-   * - ss_cold_bcs
-     - 2.177
-     - 0.831
-     - 0.607
-     - 0.342
-     - 0.70
-     - 1.75
-   * - ff_hot_wcs
-     - 1.860
-     - 0.649
-     - 0.479
-     - 0.295
-     - 1.23
-     - 1.68
+     - 1.494
+     - 0.498
+     - 0.304
+     - 0.291
+     - 1.94
+     - 1.37
    * - ff_cold_bcs
-     - 1.127
-     - 0.408
-     - 0.276
-     - 0.250
-     - 1.28
-     - 1.06
+     - 1.218
+     - 0.418
+     - 0.271
+     - 0.251
+     - 1.30
+     - 1.08
 
-The narrowest gap is at ff, 1.32 V, -40 C with fast passives (``ff_cold_bcs``), 1.127 ns against
-the 1 ns limit. With one cell fewer a side it would be about 0.9 ns, because a cell takes about
-0.24 ns there.
+The narrowest gap is at ``ff_cold_bcs``, 1.218 ns against the 1 ns limit. With one cell fewer a
+side it would be about 0.98 ns, because a cell takes about 0.24 ns there. The sign-off run's
+figures of the four corners are in the README.
 
-In the same eight-clock run at tt as above, the largest change of any node in one accepted step
-is now 0.90 V in a step of 72 ps (``gap1b``). Note that the fast nodes cost time points: the
-generator alone took 279 accepted points a clock against 213 for the capacitor design. Whether
-the modulator gains overall without its step guard has not been measured here.
+In the same eight-clock run at tt as above, with the chains driving the phases directly, the
+largest change of any node in one accepted step was 0.90 V in a step of 72 ps (``gap1b``). The
+fast nodes cost time points in that run of the generator alone, 279 accepted points a clock
+against 213 for the capacitor design. In the whole modulator without the step guard the fast
+turn-off more than made up for it (``doc/failure_points_per_clock.rst``).
 
 In both runs one clock edge of the eight was not resolved at all. The pin edge at 15.825 us lies
 on the grid of the quarter-clock largest step, and ngspice crossed it in one step of 8.8 ns
 (capacitor design) and 8.6 ns (delay cells), with p2 falling and p1 rising inside that step. The
-modulator benches also use a quarter clock as the largest step.
+modulator benches also use a quarter clock as the largest step, and they check DOUT, the DAC
+selection and the latches clock by clock, so an edge skipped there shows in their figures.
 
 Slow clock edges at the pin
 ---------------------------

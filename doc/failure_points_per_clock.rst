@@ -1,34 +1,45 @@
-Points per clock over the budget
-================================
+Points per clock
+================
 
-The plan allows 150 accepted time points a clock in ``dc_tracking``, so that one 116-clock run
-costs about 5 CPU-minutes. It is not met. About 85% of the points fall within 10 ns of the two
-clock edges, where the clock generator, seven latches, the logic's bridges and 28 DAC switches
-each restart the step control.
+The plan allows 150 accepted time points and 900 Newton iterations a clock in every run of the
+whole modulator, with no step guard. The released circuit before this change took 303 to 339
+points a clock in its sign-off run, 60 to 90 of them spent by the step guard of
+``doc/failure_timestep.rst``.
+
+Where the points fall
+---------------------
+
+Hand runs of 14 clocks at tt and 0 V were analysed from the saved time vector, counting the
+accepted points in windows after each clock edge from clock 5 on. With the first delay-cell
+clock generator at reltol 1e-3, 113 points fell within 20 ns of each edge and only about 45 in the
+rest of the clock. Each edge set off one sequence: the delay chain of the phase that turns off
+(2 ns with four delay cells), its driver and lag cell, the gap chain of the other phase, its
+driver and lag, then the sampling and DAC switches and the latches. The step stayed near 50 ps
+through the whole sequence, about one accepted point for each inverter that switched.
+
+What cut them
+-------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Change
-     - Points per clock
-     - Run
-   * - 1
-     - Shared DAC drivers, set-reset comparators and a clock generator of inverters into
-       capacitors in place of delay cells (review rows L3 and L10)
-     - 330 before, 219 to 245 after, but 9 of 12 runs stopped
-     - sign-off run of the previous release
-   * - 2
-     - Clock and reset edges of 0.5 ns, one breakpoint for the end and start of each period
-     - 219 to 245, same runs
-     - sign-off run of the previous release
-   * - 3
-     - Step guard placed after the falls of the clock only, instead of after both edges
-     - 351 to 371 with both edges, 309 to 332 with the falls only
-     - DC-tracking runs of the scratch configuration, 2 ns logic delay
+   * - Change
+     - Points and iterations a clock (tt, 14 clocks)
+   * - Clock generator of inverters into capacitors, with the step guard, reltol 1e-3
+     - 314 and 1551
+   * - Delay cells, both edges of each phase through the chain, no guard
+     - 273 and 1608
+   * - Each phase turns off at once and on after the chain (a NAND of the start gate and the
+       chain's end)
+     - 235 and 1362
+   * - The same with the loop at reltol 3e-3 (``doc/failure_solver_tolerance.rst``)
+     - 135 and 810
 
-The guard of ``doc/failure_timestep.rst`` is what lets every run finish, and it costs 60 to 90
-points a clock. The row stays open with 303 points a clock as its best figure, in the sign-off
-run of the circuit with the comparator strobed only in the gap after p1. Fewer points need fewer separate events per edge, for example a clock generator
-whose phases switch together with the latches, which is a change of the clock generator and the
-comparator timing together.
+With the fast turn-off, the phase that ends switches about 0.3 ns after the clock edge, and the
+chain that it leaves behind switches in the same window as the other side's gap chain rather
+than before it. No set-reset output changed outside the decision window in any of these runs.
+
+At ss_cold the same circuit takes about 148 points and 970 to 1040 iterations a clock in the loop
+at 3e-3. The gates are slower there, so the events of each edge spread over 6 to 10 ns and fewer
+of them share a step. The iterations row stays open at ss_cold. The figures of every corner come
+from the sign-off run and are in the README.

@@ -5,8 +5,9 @@ The quantizer's seven comparators take their thresholds from the ladder taps, wh
 plates sample in p2. The specification holds every untrimmed threshold within 30 mV of ideal over
 40 mismatch samples at 1.08 V, slow and -40 C, and the plan allows an offset sigma of 6 mV at the
 quantizer input. The figures below come from the schematic, in runs of the ``quantizer_offset``
-and ``comparator_decision`` benches. The offset bench finds each threshold to 1 mV in 7 clocks, and
-its 40 samples took 603 s on two cores.
+and ``comparator_decision`` benches. The offset bench then found each threshold to 1 mV in 7 clocks, and
+its 40 samples took 603 s on two cores. It now takes 6 decisions over +-32 mV
+(``doc/failure_quantizer_bench_cost.rst``).
 
 Result before the fix
 ---------------------

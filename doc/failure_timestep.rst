@@ -54,3 +54,13 @@ run of the sign-off configuration finished. The guard costs accepted time points
 
 The recovery runs also stopped, 0.4 us after a fall of the clock and outside the guard's window,
 at the end of an OTA slew. That stop has its own cure, described in ``doc/failure_recovery.rst``.
+
+Guard removed
+-------------
+
+The step guard is gone from every bench. The clock generator now makes its delays with delay
+cells whose internal nodes all switch within 0.4 ns (``doc/failure_clock_ramps.rst``), so no gate
+waits on a slow ramp and the step never grows across a snap. Every modulator run counts the
+set-reset output changes outside the decision window (``latch_flips``), which would show a step
+that jumps a latch. The recovery bench's 20 ns largest step is gone too, and its runs share the
+DC-tracking bench's quarter-clock largest step.
