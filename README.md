@@ -56,13 +56,16 @@ and the plots. In short, on the released sources:
 | model_agreement | within +-0.1 LSB | 0.031 LSB worst | model against transistors |
 | reset_recovery, overload_recovery | at most 32 clocks | 0 and 13 clocks at tt and ss_cold | transistors |
 | logic rows | 0 failures and violations, no negative slack | met, 0.111 ns setup slack | RTL and routed logic |
-| points_per_clock | at most 150 | 303 to 339 (open) | transistors |
+| points_per_clock, iterations_per_clock | at most 150, at most 900 | 134.5 to 149.5, 830 to 964 (open) | transistors |
 
-One DC-tracking run of 116 clocks simulates 624 MOS (ota, cmfb and sc1 extracted). At tt and
-0 V it took 788 s of analysis time in the sign-off run, with eight simulations sharing the eight
-cores of this machine. The step guard of
-`doc/failure_timestep.rst` lets every run finish and costs time points, so a run costs twice the
-plan's budget, and CI (`.ci/run` on a clean clone) took 53 minutes on 8 cores against the 30 it should.
+Every modulator run prints its cost beside its figures: accepted time points and Newton
+iterations a clock, set-reset changes outside the decision window, and the CPU seconds of its
+analysis. No bench uses a step guard. In the clean-clone sign-off run of this release (2449 s wall
+on 8 cores) the DC-tracking runs took 134.5 to 149.5 points and 830 to 964 iterations a clock and
+727 to 1089 CPU-seconds each under load. One run (tt, +0.25 V) and the recovery run at ss_cold
+stopped with "timestep too small", and one run at ss_cold had 8 latch flips; `signoff/pending`
+lists every row that this leaves open. `tclsh doc/cost.tcl` prints the CPU of each bench from a
+sign-off run folder.
 
 ![integ1 layout](doc/integ1_layout.png)
 
