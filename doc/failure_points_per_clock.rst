@@ -39,7 +39,6 @@ With the fast turn-off, the phase that ends switches about 0.3 ns after the cloc
 chain that it leaves behind switches in the same window as the other side's gap chain rather
 than before it. No set-reset output changed outside the decision window in any of these runs.
 
-At ss_cold the same circuit takes about 148 points and 970 to 1040 iterations a clock in the loop
-at 3e-3. The gates are slower there, so the events of each edge spread over 6 to 10 ns and fewer
-of them share a step. The iterations row stays open at ss_cold. The figures of every corner come
-from the sign-off run and are in the README.
+At ss_cold the same circuit took 145 to 149.5 points and 960 to 964 iterations a clock in the
+DC-tracking runs of the sign-off run, with the loop at 3e-3. The gates are slower there, so the events of each edge spread over 6 to 10 ns and fewer
+of them share a step. The iterations row stays open at ss_cold and ff_hot (up to 902).
